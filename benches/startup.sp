@@ -1,0 +1,27 @@
+refbuf startup: supply ramp from the unpowered state
+.include cells/refbuf.spice
+.param speed=1 tramp=1m
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vrs rgs 0 pwl(0 0 {tramp} {speed*vdd})
+rrg rgs range 10k
+vin ins 0 0.6
+rin ins inp 1k
+
+xbuf vdd 0 inp fb out range refbuf
+rwire out load 0.2
+cl load 0 1n
+rsense load fb 0.2
+
+.csparam tstop={tramp+200u}
+.csparam tmax={min(tramp/200, 1u)}
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(load) v(inp) i(v.xbuf.viref)
+tran $&tmax $&tstop 0 $&tmax uic
+let iref_ua = 1e6*i(v.xbuf.viref)
+wrdata startup.dat v(load) v(inp) iref_ua
+.endc
+.end

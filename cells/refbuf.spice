@@ -1,0 +1,14 @@
+* refbuf top cell: wiring only
+.subckt refbuf vdd vss inp fb out range
+xref  vdd vss irefm bias_ref
+viref iref irefm 0
+xdist vdd vss iref range vtail vbleed vcp vb2 bias_dist
+xcore vdd vss inp fb out vtail vbleed iref vcp vb2 amp_core
+
+* estimated wire loads of the bias nets
+cw1 vtail  vss 20f
+cw2 vbleed vss 20f
+cw3 iref   vss 20f
+cw4 vcp    vss 20f
+cw5 vb2    vss 20f
+.ends
