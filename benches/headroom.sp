@@ -30,12 +30,34 @@ foreach sp 0 1
     let m8 = v(xbuf.xcore.v1) - v(xbuf.xcore.f)
     let m6 = v(xbuf.xcore.e) - v(xbuf.xcore.v1)
     let m4 = top - v(xbuf.xcore.e)
-    compose fbv values $&mtail $&m1 $&m7 $&m5 $&m3
-    compose inpv values $&mtail $&m2 $&m8
-    compose topv values $&m6 $&m4
-    let fbcol = 1000*(vecmin(fbv) - sat)
-    let inpcol = 1000*(vecmin(inpv) - sat)
-    let above = 1000*(vecmin(topv) - sat)
+    * smallest margin of each column, less the saturation voltage
+    let fbcol = mtail
+    if m1 < fbcol
+      let fbcol = m1
+    end
+    if m7 < fbcol
+      let fbcol = m7
+    end
+    if m5 < fbcol
+      let fbcol = m5
+    end
+    if m3 < fbcol
+      let fbcol = m3
+    end
+    let inpcol = mtail
+    if m2 < inpcol
+      let inpcol = m2
+    end
+    if m8 < inpcol
+      let inpcol = m8
+    end
+    let above = m6
+    if m4 < above
+      let above = m4
+    end
+    let fbcol = 1000*(fbcol - sat)
+    let inpcol = 1000*(inpcol - sat)
+    let above = 1000*(above - sat)
     let worst = fbcol
     if inpcol < worst
       let worst = inpcol
@@ -46,8 +68,11 @@ foreach sp 0 1
     let gm1 = 1e6*@n.xbuf.xcore.xm1.nsg13_lv_nmos[gm]
     let gmc1 = 1e6*@n.xbuf.xcore.xm6.nsg13_lv_pmos[gm]
     let gmc2 = 1e6*@n.xbuf.xcore.xm8.nsg13_lv_nmos[gm]
-    compose gmcv values $&gmc1 $&gmc2
-    let ratio = vecmin(gmcv)/gm1
+    let gmc = gmc1
+    if gmc2 < gmc
+      let gmc = gmc2
+    end
+    let ratio = gmc/gm1
     echo "speed $sp inp $vi"
     echo "margin_fb_mv = $&fbcol"
     echo "margin_inp_mv = $&inpcol"
