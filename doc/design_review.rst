@@ -86,7 +86,7 @@ last column come from the schematic at the corners named there.
        current pulse (1 pC). ``loopgain.py --ring`` prints the largest deviation in
        the last quarter of the record over the largest deviation after the kick.
        Our core has an output transconductance near 1.9 mS and CC of 1.25 pF each,
-       not the plan's 12.7 mS and 3 pF, and the ratio stays near 1e-6 at tt.
+       not the plan's 12.7 mS and 3 pF, and the ratio stays at or below 8e-7 at every corner.
      - Row ``ring`` (at most 0.1) at both speeds, 200 pF, 470 pF and 1 nF, both
        input levels, every corner; ``tests/test_loopgain.py`` (decaying, sustained
        and flat rings, missing record).

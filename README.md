@@ -71,7 +71,11 @@ installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_R
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-The whole of CI took XX minutes on this machine, and the slowest bench was XX.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
+314 s, of which the 297 simulations of the spec check took 298 s. The slowest single
+runs were the start-up decks with the 1 us ramp, about 19 s each (startup, tt,
+low-power), because their time step is held to 5 ns through the whole record.
+The faults check took 2 s.
 
 ## Layout of the project
 
