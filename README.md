@@ -61,8 +61,8 @@ the unity-gain frequency, none at a phase minimum.
 Two commands do the set-up and the runs on a fresh machine:
 
 ```
-make            # track and stab at the typical corner, figures printed
 .ci/run         # installs make, patch and pytest, prints signoff/pending, runs make test
+make            # track and stab at the typical corner, figures printed
 ```
 
 `make test` runs the pytest tests of the measurement scripts (`tests/`) and
