@@ -9,10 +9,10 @@ xref vdd 0 sink bias_ref
 
 .options method=gear reltol=1e-4
 .control
-save i(vsink) i(v.xref.vpull) i(v.xref.vkick)
+save i(vsink) @n.xref.xp_pull.nsg13_lv_pmos[ids] @n.xref.xn_kick.nsg13_lv_nmos[ids]
 tran 10n 100u 0 10n uic
 let iref = -1e6*i(vsink)
-let istart = 1e6*(i(v.xref.vpull) + i(v.xref.vkick))
+let istart = 1e6*(abs(@n.xref.xp_pull.nsg13_lv_pmos[ids]) + abs(@n.xref.xn_kick.nsg13_lv_nmos[ids]))
 meas tran iref_ua find iref at=99u
 meas tran istart_ua find istart at=99u
 let ihalf = 0.5*iref_ua

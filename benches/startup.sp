@@ -19,9 +19,9 @@ rsense load fb 0.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(load) v(inp) i(v.xbuf.viref)
+save v(load) v(inp) @n.xbuf.xref.xn_out.nsg13_lv_nmos[ids]
 tran $&tmax $&tstop 0 $&tmax uic
-let iref_ua = 1e6*i(v.xbuf.viref)
+let iref_ua = 1e6*@n.xbuf.xref.xn_out.nsg13_lv_nmos[ids]
 wrdata startup.dat v(load) v(inp) iref_ua
 .endc
 .end

@@ -22,8 +22,11 @@ def spice_number(text):
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
-def read_columns(path, count):
-    """Read a wrdata file (one optional header line) and return its count columns as arrays."""
+def read_columns(path, count, increasing=True):
+    """Read a wrdata file (one optional header line) and return its count columns as arrays.
+
+    With increasing, the first column (time or frequency) must rise from row to row.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -47,7 +50,7 @@ def read_columns(path, count):
     if not np.isfinite(table).all():
         row = int(np.argmin(np.isfinite(table).all(axis=1)))
         raise MeasureError(f"{path} line {numbered[row][0]}: NaN or infinite value")
-    if np.any(np.diff(table[:, 0]) <= 0):
+    if increasing and np.any(np.diff(table[:, 0]) <= 0):
         row = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 1
         raise MeasureError(f"{path} line {numbered[row][0]}: first column does not increase")
     return tuple(table.T)

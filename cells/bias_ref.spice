@@ -19,13 +19,10 @@ xr_source source vss vss rppd w=1u l=70u b=0
 xn_out iref ngate vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start-up
-* The two zero-volt sources only carry the start-up currents to the bench.
 * 0.3u/40u pull-up, long so that it draws under 0.5 uA at every corner once the reference runs
-vpull    vdd   vddpull 0
-xp_pull  start vss   vddpull vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp_pull  start vss   vdd   vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 4u/2u sense, a unit copy that overpowers the pull-up as soon as the unit carries current
 xn_sense start ngate vss     vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 0.5u/1u kick pulls pgate down while start is high and the reference is off
-vkick    pgate kick  0
-xn_kick  kick  start vss     vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_kick  pgate start vss     vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends

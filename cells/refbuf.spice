@@ -1,7 +1,6 @@
 * refbuf top cell: wiring only
 .subckt refbuf vdd vss inp fb out range
-xref  vdd vss irefm bias_ref
-viref iref irefm 0
+xref  vdd vss iref bias_ref
 xdist vdd vss iref range vtail vbleed vcp vb2 bias_dist
 xcore vdd vss inp fb out vtail vbleed iref vcp vb2 amp_core
 

@@ -3,10 +3,11 @@ Design notes
 
 These notes explain the first cut of refbuf as it stands, and record each design
 failure met on the way with its cause and fix. All figures come from the schematic.
-Where a figure is from a corner run, the bench and corner are named. The operating
-points in the first table were printed by an ngspice run of the headroom deck at tt,
-fast speed, inp 0.6 V, with the drain current and gm of each device added to its
-output. That extra printing is not a committed bench.
+Unless another run is named, a figure comes from the CI run recorded in the README, and
+the bench and corner are given beside it. The operating points in the first table were
+printed by a separate ngspice run of the headroom deck at tt, fast speed, inp 0.6 V,
+with the drain current and gm of each device added to its output. That extra printing
+is not a committed bench.
 
 Operating point
 ---------------
@@ -100,8 +101,11 @@ not been simulated yet, so the row stays in ``signoff/pending``.
 Headroom at the corners
 -----------------------
 
-The headroom bench prints the smallest drain-source voltage of each stage-1 column, less
-four thermal voltages. At tt the least margin is 58 mV. Three corners miss 50 mV:
+The headroom bench writes the stage-1 node voltages at both speeds and both ends of the
+input range, and ``benches/headroom.py`` turns them into the drain-source voltage of each
+device, less four thermal voltages (103 mV at 27 C, 80 mV at -40 C, 123 mV at 85 C). Its
+notes name the device that sets each margin. At tt the least margin is 58 mV, at the
+tail M0 in fast speed with inp at 0.55 V. Three corners miss 50 mV:
 
 .. list-table::
    :header-rows: 1
@@ -111,23 +115,33 @@ four thermal voltages. At tt the least margin is 58 mV. Three corners miss 50 mV
      - Where
    * - ss_cold
      - 21.6
-     - mirror M3 and M4 (0.10 V against 0.08 V), while M5 and M6 have 0.33 V
+     - mirror M3 (102 mV), fast speed, inp 0.65 V, while its cascode M5 has 338 mV
    * - ss_hot
      - 26.4
-     - input pair M1 and M2 at inp 0.65 V (0.16 V against 0.12 V)
+     - tail M0 (150 mV), fast speed, inp 0.55 V; the pair M2 has 37.6 mV of margin in
+       low-power speed at inp 0.65 V
    * - ff_hot
      - -47.4
-     - PMOS cascode M5 (0.076 V against 0.123 V), while M3 has 0.23 V
+     - PMOS cascode M5 (76 mV), low-power speed, inp 0.55 V, while M3 has 227 mV
 
 The mirror and its cascode share vdd - d (or vdd - V1) between them, and the split is set
 by vcp. The vcp branch runs a 1.5u/2u device at a much higher current density than the
 mirror, so its gate drive moves differently over process and temperature. At ss_cold
 vcp sits too high for the mirror and at ff_hot too low for the cascode. The fix is to
 build vcp from a device at the mirror's own density, so that the split tracks. At
-ss_hot the pair's room is set by the 0.15 V drop across the replica resistor, and the
-cascodes M7 and M8 still have 0.2 V, so a longer replica resistor moves margin to the
-pair. Tracking is not lost at any of these corners. The worst func error is -1.22 mV at
-ff_hot (track bench).
+ss_hot in fast speed the tail is squeezed by the pair's Vgs at 1.2 uA a side, so a pair
+at a lower current density gives the tail its room back. Tracking is not lost at any of
+these corners. The worst func error is -1.22 mV at ff_hot (track bench).
+
+Four thermal voltages is the saturation voltage of a device in weak inversion. It fits
+the mirror and the cascodes (gm/Id 20 to 24 at tt) but not the pair and the tail, which
+run at gm/Id 10.5 and 13.7 and need more. By the EKV estimate
+Vdsat = 2 UT sqrt(IC + 0.25) + 3 UT, with the inversion coefficient IC taken from gm/Id
+and a slope factor of 1.3, the pair needs about 0.20 V and the tail about 0.16 V at tt.
+At tt the pair has 0.18 V to 0.21 V and the tail 0.16 V to 0.33 V (headroom bench
+notes), so both sit at the edge of saturation even where the row is met. The row is therefore optimistic for
+those two devices. A check against each device's own saturation voltage comes with the
+next change of the stage-1 currents.
 
 The vcn replica
 ---------------
@@ -150,9 +164,29 @@ corners (bias_ref bench).
 The planted fault ``startup_open`` lifts the drain of xn_kick. The reference then still
 starts on its own, because in weak inversion its loop gain at zero current is above
 one, but slowly at the cold slow corner. The faulty copy reaches half current in
-48 us at ss_cold and within 0.1 us at the other corners. At tt the buffer settles to
-the same figures with and without the fault, so ``func_tt``, which runs at tt alone,
-can't catch it. The fault is aimed at the
+48 us at ss_cold and in 0.06 us to 0.34 us at the other corners (bias_ref bench on a
+patched copy, every corner, run by ``signoff sim``). A ``signoff sim`` run of ``track``
+at tt on the patched copy gave the same figures as the clean design, so ``func_tt``,
+which runs at tt alone, can't catch the fault. The fault is aimed at the
 ``ref_start`` row instead (at most 5 us from the zero-current state), which catches it
 at ss_cold. The start-up rows of the whole buffer (``startup_err`` and
 ``startup_iref``) are the check that would fail if the reference never started.
+
+Probes inside the cells
+-----------------------
+
+The first cut carried 0 V sources as ammeters: one between bias_ref and bias_dist in the
+top cell, and two in bias_ref for the start-up currents. An ideal source has no place
+between the blocks of the IP, and it would also stand in the way of LVS. They were
+removed. The benches now read the reference current as the drain current of the output
+sink xn_out, and the start-up current as the drain currents of xp_pull and xn_kick.
+Such device probes only work on the schematic, which is where bias_ref stays.
+
+Instance names
+--------------
+
+amp_core had two instances called xmb2, the bleed device at f and the stage-2 current
+source. ngspice accepted the netlist, because the kit's NMOS and PMOS expand to devices
+of different names, and the operating point was correct. A probe or an LVS run on that
+name would have been ambiguous, so the stage-2 source is now xm13. The headroom figures
+were the same before and after the rename.

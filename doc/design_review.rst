@@ -4,8 +4,8 @@ Design review
 The plan of refbuf was broken against the specification by hand analysis before any
 simulation (R1 to R6), and a second reading of the plan added two cases on the
 verification (V1 and V2). Each entry gives the case that fails, how serious it is,
-what the design or the benches do about it and which run shows it. Figures in the
-last column come from the schematic at the corners named there.
+what the design or the benches do about it and which run shows it. Figures come from
+the schematic, in the CI run recorded in the README, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,11 @@ last column come from the schematic at the corners named there.
        triode at inp 0.65 V and ss_hot, and leaves too little room above V1 for M4
        and M6 at ff_hot.
      - serious
-     - Mirror M3/M4 at 40u/1u in weak to moderate inversion (gm/Id near 21 at tt),
-       vcn from a replica of the input stack so that b and f follow inp, vcp from a
-       low-voltage cascode branch. The margin still misses 50 mV at some corners
-       (see ``signoff/pending``).
+     - Mirror M3/M4 at 40u/1u in weak inversion (gm/Id near 21 at tt, from the
+       operating-point run in the design notes), vcn from a replica of the input
+       stack so that b and f follow inp, vcp from a low-voltage cascode branch. The
+       margin still misses 50 mV at ss_cold, ss_hot and ff_hot (see
+       ``signoff/pending``), and the weak-inversion mirror costs offset.
      - ``headroom`` bench, rows ``headroom`` and ``gmc_ratio`` at every corner;
        ``track`` rows ``func_tt``, ``func`` and ``mc_offset``. The crossing run at
        ff, 1.08 V, 85 C has not been made yet.
@@ -36,7 +37,7 @@ last column come from the schematic at the corners named there.
      - serious
      - A bleed of 4.7 uA a side, constant in both speeds, is sunk at b and f, so the
        cascodes keep their current while the tail switches. gmC/gm1 is 9.4 fast and
-       19 low-power at tt.
+       19 low-power at tt, and at least 8.9 at every corner (headroom bench).
      - ``headroom`` prints gm1, gmC1 and gmC2 at both speeds (row ``gmc_ratio``,
        at least 2.5); ``stab`` rows ``pm`` and ``gm`` at both speeds and all loads.
      - fixed
@@ -86,7 +87,7 @@ last column come from the schematic at the corners named there.
        current pulse (1 pC). ``loopgain.py --ring`` prints the largest deviation in
        the last quarter of the record over the largest deviation after the kick.
        Our core has an output transconductance near 1.9 mS and CC of 1.25 pF each,
-       not the plan's 12.7 mS and 3 pF, and the ratio stays at or below 8e-7 at every corner.
+       not the plan's 12.7 mS and 3 pF, and the ratio stays below 1e-6 at every corner.
      - Row ``ring`` (at most 0.1) at both speeds, 200 pF, 470 pF and 1 nF, both
        input levels, every corner; ``tests/test_loopgain.py`` (decaying, sustained
        and flat rings, missing record).

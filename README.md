@@ -27,7 +27,7 @@ user ties `fb` to `out` at the decoupling capacitor.
 
 All figures below are from the schematic (bias_ref, bias_dist and amp_core as
 transistors with junction areas and estimated wire loads), at the typical corner
-(tt, 1.2 V, 27 C), in the last whole CI run (`.ci/run` on a clean clone, 2026-12-24).
+(tt, 1.2 V, 27 C), in the whole CI run of this version (`.ci/run` on a clean clone, 2026-12-24).
 The limits are the specification's.
 
 | Row | Condition | tt figure | Limit | Bench |
@@ -37,7 +37,7 @@ The limits are the specification's.
 | Phase margin | both speeds, 200 pF to 1 nF | 79.6 to 87.5 deg | at least 45 deg | stab |
 | Gain margin | both speeds, 200 pF to 1 nF | 20.3 to 24.8 dB | at least 10 dB | stab |
 | Phase margin at 3 nF (stretch) | fast | 65.3 deg | at least 30 deg | stab |
-| Ringing after a 1 pC kick | both speeds, 200 pF to 1 nF | at most 7.7e-7 | at most 0.1 | stab |
+| Ringing after a 1 pC kick | both speeds, 200 pF to 1 nF | at most 4.4e-7 | at most 0.1 | stab |
 | Settling to 0.1 %, rising step | fast, 1 nF, 0.55 to 0.65 V | 0.98 us | at most 6 us | settle |
 | Settling to 0.1 %, falling step | fast, 1 nF, 0.65 to 0.55 V | 1.46 us | at most 6 us | settle |
 | Supply current, fast | reference included | 119.5 uA | at most 500 uA | idd |
@@ -46,7 +46,7 @@ The limits are the specification's.
 | Output minus input after start-up | same | -0.47 to -0.18 mV | within 10 mV | startup |
 | Tracking error (func_tt) | 0.55, 0.60, 0.65 V, both speeds | -0.51 to -0.18 mV | within 10 mV | track |
 | Reference current | bias_ref alone | 4.78 uA | 2 to 10 uA | bias_ref |
-| Stage-1 headroom | both speeds, inp 0.55 and 0.65 V | 58.2 mV | at least 50 mV | headroom |
+| Stage-1 headroom (above 4 kT/q) | both speeds, inp 0.55 and 0.65 V | 58.2 mV | at least 50 mV | headroom |
 | gmC over gm1 | same | 9.4 | at least 2.5 | headroom |
 
 The offset under mismatch is judged at the slow corners only. In the same CI run it
