@@ -2,7 +2,7 @@
 .subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2
 
 * stage 1 tail
-* 4u/4u copies 0.6 of the master current, long for output resistance
+* 4u/4u copies half the master current, long for output resistance
 xm0  t    vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
@@ -45,7 +45,7 @@ xmrb tr   vbleed vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmrp vcn  vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 8u/0.5u matches the current density of M7 and M8
 xm7r vcn  vcn   nr  vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 136 squares, about 0.15 V, the drain-source room of M1 and M2
+* 136 squares drop 0.16 V at tt, most of the 0.2 V drain-source room of M1 and M2
 xrr  nr   tr vss rppd w=0.5u l=68u b=0
 
 * stage 2

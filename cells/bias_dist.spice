@@ -20,7 +20,7 @@ xmsw  vtail  rangeb nsw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmt   vtail  vtail vss vss sg13_lv_nmos w=6.7u l=4u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
 
 * stage-2 source bias
-* 4u/4u copies the master current, 2u/2u diode drives the 6u/2u source in amp_core
+* 4u/4u copies 0.6 of the master current, 2u/2u diode drives the 6u/2u source in amp_core
 xmt2  vb2    vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmb2  vb2    vb2   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -31,7 +31,7 @@ xmbn  vbleed vbleed vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.6
 
 * PMOS cascode bias
 * The 1.5u/2u device runs at a higher density than the mirror and the 4u/0.5u
-* diode stacks on it, so vcp leaves the mirror about 0.1 V of drain-source room.
+* diode stacks on it, so vcp leaves the mirror about 0.17 V of drain-source room at tt.
 xmct  ncp    vcp   vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmcc  vcp    vcp   ncp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2u/8u sinks half the bleed current, 2.2 uA

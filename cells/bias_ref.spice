@@ -12,7 +12,7 @@ xn_wide2 pgate ngate source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps
 xn_wide3 pgate ngate source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn_wide4 pgate ngate source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* degeneration, 70 squares (18 kohm) give 4.9 uA at tt
+* degeneration, 70 squares (18 kohm) give 4.8 uA at tt
 xr_source source vss vss rppd w=1u l=70u b=0
 
 * output sink, a copy of the unit

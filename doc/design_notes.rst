@@ -84,7 +84,8 @@ Offset under mismatch
 ---------------------
 
 The track bench with 30 mismatch samples at ss_hot gives a sigma of 5.9 mV, and six of
-the 180 errors lie outside 10 mV (worst -11.15 mV, sample 15). At ss_cold the sigma is
+its 90 errors (30 samples at three input levels) lie outside 10 mV (worst -11.15 mV,
+sample 15). At ss_cold the sigma is
 5.5 mV and every sample passes (worst 9.27 mV). The plan's budget of 1.5 mV assumed
 gm3 close to gm1. In the first cut the mirror carries the bleed as well as half the
 tail, 5.9 uA, in a 40u/1u device in weak inversion, so gm3 is 123 uS against

@@ -50,7 +50,7 @@ The limits are the specification's.
 | gmC over gm1 | same | 9.4 | at least 2.5 | headroom |
 
 The offset under mismatch is judged at the slow corners only. In the same CI run it
-reached -11.15 mV at ss_hot (6 of 180 samples outside 10 mV, sigma 5.9 mV), so that
+reached -11.15 mV at ss_hot (6 of its 90 errors outside 10 mV, sigma 5.9 mV), so that
 row is not met yet. Rows that are not met at some corner are listed, with their figures,
 in `signoff/pending`, which CI prints. The phase and gain margins come from the unwrapped
 loop phase, and every gain margin in this run was read at a -180 degree crossing above
@@ -71,11 +71,11 @@ installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_R
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
-314 s, of which the 297 simulations of the spec check took 298 s. The slowest single
-runs were the start-up decks with the 1 us ramp, about 19 s each (startup, tt,
-low-power), because their time step is held to 5 ns through the whole record.
-The faults check took 2 s.
+The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-24) took 288 s, of which the 297 simulations of the spec check took 270 s. The
+slowest single runs were the start-up decks with the 1 us ramp, 16 s to 17 s each (the
+longest at ff_hot, fast speed), because their time step is held to 5 ns through the
+whole record. The faults check took 2 s.
 
 ## Layout of the project
 
