@@ -2,72 +2,85 @@
 .subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2
 
 * stage 1 tail
-* 4u/4u copies half the master current, long for output resistance
-xm0  t    vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 13.4u/2u copies the whole master current, two 6.7u fingers keep it out of strong inversion
+xm0  t    vtail vss vss sg13_lv_nmos w=13.4u l=2u ng=2 as=4.56p ad=2.55p ps=28.16u pd=14.16u
 
 * input pair
-* 2u/8u holds gm1 near 13 uS at 1.2 uA a side, so CC stays small for the gain-bandwidth
-xm1  b    fb    t   vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2  f    inp   t   vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4u/8u runs in moderate inversion: its Vgs drops t far enough for the stack above at inp 0.65 V
+xm1  b    fb    t   vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2  f    inp   t   vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cascode bleed
-* 4u/8u sinks 4.7 uA at b and f in both speeds, so gmC stays above 2.5 gm1 at low power
-xmb1 b    vbleed vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb2 f    vbleed vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 8u/16u, 1.5 times the pair current in both speeds, long and dense so gm stays near 1.5 gm1
+xmb1 b    vbleed vss vss sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb2 f    vbleed vss vss sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * NMOS cascodes
-* 10u/0.5u in weak inversion, gm/Id near 24, for the largest gmC2 per microampere
-xm7  d    vcn   b   vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm8  v1   vcn   f   vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 10u/0.5u in weak inversion, gmC2 = gm8 near 5 gm1
+xm7  d    vcn   b   vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xm8  v1   vcn   f   vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * PMOS mirror
-* 40u/1u keeps the diode drop small, so d and e leave room above V1 at ss_hot
-xm3  c    d     vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=50u pd=40u
-xm4  e    d     vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=50u pd=40u
+* 128u/1u in 4u fingers: weak inversion for the least Vsg, 128 um2 for its offset share
+xm3  c    d     vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.5p ad=24.3p ps=148.8u pd=140.2u
+xm4  e    d     vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.5p ad=24.3p ps=148.8u pd=140.2u
 
 * PMOS cascodes
-* 20u/0.5u, gm/Id near 20, gmC1 close to gmC2 with CC1 equal to CC2
-xm5  d    vcp   c   vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm6  v1   vcp   e   vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 20u/0.5u in 5u fingers, gm6 about 0.85 gm8
+xm5  d    vcp   c   vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm6  v1   vcp   e   vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * compensation
-* 28.9 um square, 1.25 pF each, sets the gain-bandwidth to gm1/(CC1+CC2)
-xcc1 out  e   cap_cmim w=28.9u l=28.9u
-xcc2 out  f   cap_cmim w=28.9u l=28.9u
+* 14.5 um units of 0.32 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2
+xcc1a out e cap_cmim w=14.5u l=14.5u
+xcc1b out e cap_cmim w=14.5u l=14.5u
+xcc1c out e cap_cmim w=14.5u l=14.5u
+xcc1d out e cap_cmim w=14.5u l=14.5u
+xcc1e out e cap_cmim w=14.5u l=14.5u
+xcc1f out e cap_cmim w=14.5u l=14.5u
+xcc2a out f cap_cmim w=14.5u l=14.5u
+xcc2b out f cap_cmim w=14.5u l=14.5u
+xcc2c out f cap_cmim w=14.5u l=14.5u
+xcc2d out f cap_cmim w=14.5u l=14.5u
+xcc2e out f cap_cmim w=14.5u l=14.5u
+xcc2f out f cap_cmim w=14.5u l=14.5u
+xcc2g out f cap_cmim w=14.5u l=14.5u
 
 * cascode gate replica
-* The follower and its tail repeat the pair's Vgs, so vcn follows inp and M1 keeps its margin.
-* xmrb takes the resistor current back out of tr, so the follower runs near the pair's current.
-xm1r vdd  inp   tr  vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm0r tr   vtail vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrb tr   vbleed vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2u/2u copies iref (4.6 uA) into the replica
-xmrp vcn  vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8u/0.5u matches the current density of M7 and M8
-xm7r vcn  vcn   nr  vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 136 squares drop 0.16 V at tt, most of the 0.2 V drain-source room of M1 and M2
-xrr  nr   tr vss rppd w=0.5u l=68u b=0
+* A flipped voltage follower copies t at tr. The follower xm1r carries only its own
+* source current, and the shunt xm0r takes the string current whatever it is.
+* 1u/4u source of 0.15 master, so xm1r runs at the pair's current density
+xmrf x    vb2   vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1.2u/8u, 0.3 of the pair device
+xm1r x    inp   tr  vss sg13_lv_nmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* 1u/4u shunt, strong inversion so x sits above tr
+xm0r tr   x     vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.15 pF on the follower loop's high-impedance node
+xcx  x    vss cap_cmim w=10u l=10u
+* string: xm7r at the cascodes' density, the resistor sets the pair's drain-source voltage
+xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
+xm7r vcn  vcn   nr  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2u/2u copies iref into the resistor alone, so its drop does not move with range
+xmrp nr   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 180 squares, same width as the reference resistor, so iref times R tracks the saturation voltage
+xrr  nr   tr vss rppd w=1u l=180u b=0
 
 * stage 2
-* 4.8u/0.3u, 6 uA, a fast inverting gain stage from V1
+* 4.8u/0.3u, a twelfth of the output PMOS, inverting gain from V1
 xm9  n9   v1    vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u
 * 2u/1u mirror turns the stage back to non-inverting at V2
 xm10 n9   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm11 v2   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 6u/2u source of 8 uA into V2, and a 1u/0.5u diode that sets the output NMOS current
-xm13 v2   vb2   vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* V2 source: 0.8u/2u from iref holds part of the output current in low-power speed,
+* 3.6u/2u from the master scales the rest, so V1 rises with stage 1 at low power
+xm13 v2   vbp   vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.6u l=2u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u
+* 1u/0.5u diode sets the output NMOS current
 xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
-* 48u/0.3u and 20u/0.5u run 60 uA, near 1.9 mS in all to the load
-xmop out  v1    vdd vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=9.8p ad=8.2p ps=60u pd=52u
-xmon out  v2    vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=4.1p ad=3.4p ps=28u pd=24u
-
-* estimated wire loads
-cwv1  v1   vss 30f
-cwv2  v2   vss 20f
-cwe   e    vss 15f
-cwf   f    vss 15f
-cwout out  vss 40f
-cwfb  fb   vss 20f
+* 60u/0.3u in 6u fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
+xmop out  v1    vdd vdd sg13_lv_pmos w=60u l=0.3u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* 20u/0.5u pulls as hard as the PMOS pushes at the quiescent point
+xmon out  v2    vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends
