@@ -3,23 +3,42 @@ CONFIG := signoff/refbuf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: typical test pytest signoff stab-corners clean
+.PHONY: typical test pytest layout lub signoff stab-corners crossings clean
 
-typical:
+typical: layout
 	signoff sim $(CONFIG) track --corner tt --samples 0
 	signoff sim $(CONFIG) stab --corner tt --samples 0
 
-test: pytest signoff
+test: pytest lub signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core, which signoff/amp_core.toml judges; the kit's PCells need KLayout's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	$(LAYOUT_PYTHON) layout/amp_core.py
+
+# LU.b as the rule is written, which signoff's command benches cannot run on a GDS
+lub: layout
+	$(LAYOUT_PYTHON) layout/lub.py build/amp_core.gds --cell amp_core --limit 20 --require
+
 # every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := bias_ref core headroom offset stab
+
+crossings: layout
+	@mkdir -p build
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/refbuf.toml $$bench --samples 0; \
+	done 2>&1 | tee build/crossings.txt
 
 # longer sweep, outside CI
 stab-corners:

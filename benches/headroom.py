@@ -1,52 +1,51 @@
-"""Stage-1 drain-source margins and the cascode-to-pair transconductance ratio."""
+"""Stage-1 drain-source margins above each device's own saturation voltage."""
 
 import argparse
+from pathlib import Path
 
 import numpy as np
 
 import waveform
 from waveform import MeasureError
 
-COLUMNS = ["speed", "vin", "vdd", "vsat", "t", "b", "d", "c", "f", "v1", "e", "gm1", "gm6", "gm8"]
+SIGNAL_SIDE = ("xm0", "xm1", "xm2", "xmb1", "xmb2", "xm7", "xm8", "xm4", "xm6")
+DIODE_SIDE = ("xm3", "xm5")
+DEVICES = ("xm0", "xm1", "xm2", "xmb1", "xmb2", "xm7", "xm8", "xm3", "xm4", "xm5", "xm6")
+COLUMNS = ["speed", "vin"] + [f"{device}_{name}" for device in DEVICES for name in ("vds", "vdss")]
 SPEEDS = (0.0, 1.0)
 INPUTS = (0.55, 0.65)
-STACKS = {"fb": ("M0", "M1", "M7", "M5", "M3"), "inp": ("M0", "M2", "M8"), "top": ("M6", "M4")}
 
 
-def drain_source(row):
-    """Drain-source voltage of each stage-1 device from the node voltages."""
-    vdd, t, b, d, c, f, v1, e = (row[name] for name in ("vdd", "t", "b", "d", "c", "f", "v1", "e"))
-    return {"M0": t, "M1": b - t, "M7": d - b, "M5": c - d, "M3": vdd - c,
-            "M2": f - t, "M8": v1 - f, "M6": e - v1, "M4": vdd - e}
+def read_rows(path):
+    """One dict of named values for each line of the file, whose header must name the columns."""
+    table = waveform.read_columns(path, len(COLUMNS), increasing=False)
+    header = Path(path).read_text().split("\n", 1)[0].split()
+    if header != COLUMNS:
+        raise MeasureError(f"{path}: header reads {' '.join(header)}, expected {' '.join(COLUMNS)}")
+    return [dict(zip(COLUMNS, values)) for values in np.array(table).T]
+
+
+def least_margin(row, devices):
+    """(margin in mV, device) of the device with the least vds - vdss."""
+    margins = {device: 1e3 * (row[f"{device}_vds"] - row[f"{device}_vdss"]) for device in devices}
+    device = min(margins, key=margins.get)
+    return margins[device], device
 
 
 def condition(row):
     """Figures and a note for one speed and input level."""
-    vds = drain_source(row)
-    margins = {}
-    for stack, devices in STACKS.items():
-        device = min(devices, key=vds.get)
-        margins[stack] = (1e3 * (vds[device] - row["vsat"]), device)
-    worst = min(margins, key=lambda stack: margins[stack][0])
+    for device in DEVICES:
+        if row[f"{device}_vdss"] <= 0:
+            raise MeasureError(f"speed {row['speed']:g} inp {row['vin']:g}: {device} has a saturation "
+                               f"voltage of {row[f'{device}_vdss']:g} V, not a positive one")
 
-    if min(row["gm1"], row["gm6"], row["gm8"]) <= 0:
-        raise MeasureError(f"speed {row['speed']:g} inp {row['vin']:g}: a transconductance is not positive")
-    ratio = min(row["gm6"], row["gm8"]) / row["gm1"]
-
-    figures = [
-        ("margin_fb_mv", margins["fb"][0]),
-        ("margin_inp_mv", margins["inp"][0]),
-        ("margin_top_mv", margins["top"][0]),
-        ("margin_mv", margins[worst][0]),
-        ("gm1_us", 1e6 * row["gm1"]),
-        ("gmc1_us", 1e6 * row["gm6"]),
-        ("gmc2_us", 1e6 * row["gm8"]),
-        ("gmc_ratio", ratio),
-    ]
-    listed = ", ".join(f"{device} {1e3 * value:.1f}" for device, value in vds.items())
-    note = (f"speed {row['speed']:g} inp {row['vin']:g}: least margin {margins[worst][0]:.1f} mV at "
-            f"{margins[worst][1]}; Vds in mV: {listed}; saturation taken as {1e3 * row['vsat']:.1f} mV")
-    return figures, note
+    signal, signal_device = least_margin(row, SIGNAL_SIDE)
+    diode, diode_device = least_margin(row, DIODE_SIDE)
+    listed = ", ".join(f"{device} {1e3 * row[f'{device}_vds']:.1f}/{1e3 * row[f'{device}_vdss']:.1f}"
+                       for device in DEVICES)
+    note = (f"speed {row['speed']:g} inp {row['vin']:g}: margin_mv {signal:.1f} at {signal_device}, "
+            f"margin_diode_mv {diode:.1f} at {diode_device}; vds/vdss in mV: {listed}")
+    return [("margin_mv", signal), ("margin_diode_mv", diode)], note
 
 
 def main():
@@ -55,8 +54,7 @@ def main():
     options = parser.parse_args()
 
     def measure():
-        table = waveform.read_columns(options.data, len(COLUMNS), increasing=False)
-        rows = [dict(zip(COLUMNS, values)) for values in np.array(table).T]
+        rows = read_rows(options.data)
         found = sorted((row["speed"], round(row["vin"], 6)) for row in rows)
         wanted = sorted((speed, vin) for speed in SPEEDS for vin in INPUTS)
         if found != wanted:

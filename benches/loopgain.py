@@ -1,4 +1,4 @@
-"""Loop-gain margins from an AC sweep of T, and the ringing after a kick."""
+"""Loop gain and margins from an AC sweep of T, and the ringing after a kick."""
 
 import argparse
 
@@ -67,11 +67,17 @@ def margins(path):
         end = ", the end of the sweep" if lowest == len(above_f) - 1 else ""
         notes.append(f"gm_db read at {10 ** above_f[lowest] / 1e6:.6g} MHz{end}")
 
-    return [("ugf_mhz", ugf / 1e6), ("pm_deg", pm), ("gm_db", gm)], notes
+    return [("a0_db", gain_db[0]), ("ugf_mhz", ugf / 1e6), ("pm_deg", pm), ("gm_db", gm)], notes
 
 
-def ring_ratio(path, kick_at):
+def ring_ratio(path, kick_at, end=None):
     time, out = waveform.read_columns(path, 2)
+    if end is not None:
+        if not time[0] < end <= time[-1]:
+            raise MeasureError(f"{path}: the record ({time[0]:g} s to {time[-1]:g} s) does not hold "
+                               f"--ring-end {end:g} s")
+        keep = time <= end
+        time, out = time[keep], out[keep]
     if time[-1] <= kick_at:
         raise MeasureError(f"{path}: the record ends at {time[-1]:g} s, before the kick at {kick_at:g} s")
 
@@ -87,16 +93,20 @@ def ring_ratio(path, kick_at):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("loop", help="wrdata file of frequency, Re T, Im T")
+    parser.add_argument("loop", nargs="?", help="wrdata file of frequency, Re T, Im T")
     parser.add_argument("--ring", metavar="FILE", help="wrdata file of time, out after a kick")
     parser.add_argument("--kick-at", metavar="T", type=waveform.spice_number, default=1e-6,
                         help="time of the kick (default 1u)")
+    parser.add_argument("--ring-end", metavar="T", type=waveform.spice_number,
+                        help="end of the ring record, where the file runs on past it")
     options = parser.parse_args()
+    if options.loop is None and options.ring is None:
+        parser.error("give a loop file, a --ring file or both")
 
     def measure():
-        figures, notes = margins(options.loop)
+        figures, notes = margins(options.loop) if options.loop else ([], [])
         if options.ring:
-            figures.append(("ring_ratio", ring_ratio(options.ring, options.kick_at)))
+            figures.append(("ring_ratio", ring_ratio(options.ring, options.kick_at, options.ring_end)))
         return figures, notes
 
     waveform.run(measure)

@@ -1,4 +1,4 @@
-refbuf stab: loop gain broken at fb, and a closed-loop kick
+refbuf stab: loop gain broken at fb
 .include cells/refbuf.spice
 .param speed=1 cload=1n vin=0.6
 
@@ -16,23 +16,13 @@ lbreak load1 fb1 1g
 cinj fb1 inj 1
 vinj inj 0 dc 0 ac 1
 
-* closed loop, kicked by a short current pulse at 1 us
-rin2 ins inp2 1k
-xclosed vdd 0 inp2 fb2 out2 range refbuf
-rwire2 out2 load2 0.2
-cl2 load2 0 {cload}
-rsense2 load2 fb2 0.2
-ikick 0 load2 pulse(0 20u 1u 1n 1n 50n 1)
-
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out1) v(fb1) v(load2)
+save v(out1) v(fb1)
 ac dec 40 10 10g
 let loop = -v(out1)/v(fb1)
 wrdata loop.dat loop
-tran 2n 21u
-wrdata ring.dat v(load2)
 .endc
 .end

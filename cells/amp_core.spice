@@ -26,9 +26,9 @@ xm3  c    d     vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.5p ad=24.3p ps=148.
 xm4  e    d     vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.5p ad=24.3p ps=148.8u pd=140.2u
 
 * PMOS cascodes
-* 20u/0.5u in 5u fingers, gm6 about 0.85 gm8
-xm5  d    vcp   c   vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm6  v1   vcp   e   vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* 24u/0.5u in 6u fingers, deep enough in weak inversion for the least saturation voltage at ff_hot
+xm5  d    vcp   c   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xm6  v1   vcp   e   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * compensation
 * 14.5 um units of 0.32 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2
@@ -57,13 +57,16 @@ xm1r x    inp   tr  vss sg13_lv_nmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.0
 xm0r tr   x     vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.15 pF on the follower loop's high-impedance node
 xcx  x    vss cap_cmim w=10u l=10u
+* 0.5 pF holds the cascode gates still above a few hundred kHz. Without it the extracted
+* coupling into vcn made the follower loop and the cascodes ring near 8 MHz.
+xcn  vcn  vss cap_cmim w=18.3u l=18.3u
 * string: xm7r at the cascodes' density, the resistor sets the pair's drain-source voltage
 xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xm7r vcn  vcn   nr  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2u/2u copies iref into the resistor alone, so its drop does not move with range
 xmrp nr   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 180 squares, same width as the reference resistor, so iref times R tracks the saturation voltage
-xrr  nr   tr vss rppd w=1u l=180u b=0
+* 180 squares in four stripes, the reference resistor's width, so iref*R tracks the saturation voltage
+xrr  nr   tr vss rppd w=1u l=44.05u b=3
 
 * stage 2
 * 4.8u/0.3u, a twelfth of the output PMOS, inverting gain from V1
@@ -71,16 +74,16 @@ xm9  n9   v1    vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.
 * 2u/1u mirror turns the stage back to non-inverting at V2
 xm10 n9   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm11 v2   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* V2 source: 0.8u/2u from iref holds part of the output current in low-power speed,
-* 3.6u/2u from the master scales the rest, so V1 rises with stage 1 at low power
-xm13 v2   vbp   vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.6u l=2u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u
+* V2 source: 0.6u/2u from iref holds part of the output current in low-power speed,
+* 3.8u/2u from the master scales the rest, so V1 rises with stage 1 at low power
+xm13 v2   vbp   vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u pd=8.28u
 * 1u/0.5u diode sets the output NMOS current
 xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
-* 60u/0.3u in 6u fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
-xmop out  v1    vdd vdd sg13_lv_pmos w=60u l=0.3u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* 56u/0.3u in ten fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
+xmop out  v1    vdd vdd sg13_lv_pmos w=56u l=0.3u ng=10 as=12.3p ad=10.6p ps=71.6u pd=59.8u
 * 20u/0.5u pulls as hard as the PMOS pushes at the quiescent point
 xmon out  v2    vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends

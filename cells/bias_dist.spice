@@ -35,13 +35,14 @@ xmnp  vbn    iref  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68
 xmnd  vbn    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS cascode gate
-* vcp = vdd - iref*R - Vsg of a diode at the cascodes' density. The resistor carries a
-* constant copy of iref (xmcs) besides the diode's scaled current, so the mirror's
-* drain-source voltage follows iref*R, which tracks its saturation voltage.
-* 140 squares, the reference resistor's width
-xrcp  vdd    ycp   vss rppd w=1u l=140u b=0
+* vcp = vdd - iref*R - Vsg of a diode. The resistor carries a constant copy of iref (xmcs)
+* besides the diode's scaled current, so the mirror's drain-source voltage does not move
+* with range.
+* 80 squares, the reference resistor's width
+xrcp  vdd    ycp   vss rppd w=1u l=80u b=0
 xmcs  ycp    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 13.3u/0.5u diode, 2.68u/2u sink of 0.2 master
-xmcc  vcp    vcp   ycp vdd sg13_lv_pmos w=13.3u l=0.5u ng=1 as=4.52p ad=4.52p ps=27.28u pd=27.28u
+* 4u/2u diode, denser and longer than the cascodes: its larger Vsg takes the place of
+* resistor drop that would grow too fast with temperature. 2.68u/2u sink of 0.2 master.
+xmcc  vcp    vcp   ycp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn  vcp    vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u
 .ends

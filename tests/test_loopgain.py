@@ -62,13 +62,25 @@ def test_two_pole(tmp_path, wrdata, bench):
     ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)) / (2 * math.pi)
     pm = 180 - math.degrees(math.atan(ugf / poles[0]) + math.atan(ugf / poles[1]))
 
-    assert set(result.figures) == {"ugf_mhz", "pm_deg", "gm_db"}
+    assert set(result.figures) == {"a0_db", "ugf_mhz", "pm_deg", "gm_db"}
     assert result.figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
     assert result.figures["pm_deg"] == pytest.approx(pm, rel=0.01)
     assert result.figures["gm_db"] == pytest.approx(-gain_db(1e10, gain, poles), abs=0.1)
     assert any("phase minimum" in note for note in result.notes)
     assert read_at(result.notes) == pytest.approx(1e10)
     assert all(" = " not in note for note in result.notes)
+
+
+@pytest.mark.parametrize("gain", [1e4, 1e3])
+def test_gain_at_the_lowest_frequency(tmp_path, wrdata, bench, gain):
+    frequency = np.logspace(1, 10, 361)
+    value = loop(frequency, gain, (100.0,))
+    result = bench("loopgain.py", wrdata(tmp_path / "loop.dat", ["frequency", "t", "t"],
+                                         frequency, value.real, value.imag))
+    assert result.code == 0, result.stderr
+
+    # 10 Hz is a tenth of the pole
+    assert result.figures["a0_db"] == pytest.approx(20 * math.log10(gain) - 10 * math.log10(1.01), abs=0.01)
 
 
 def test_three_pole_crossing(tmp_path, wrdata, bench):
@@ -225,3 +237,46 @@ def test_ring_missing(tmp_path, wrdata, bench):
     result = bench("loopgain.py", loop_path, "--ring", tmp_path / "ring.dat")
     assert result.code != 0
     assert result.stdout == ""
+
+
+def test_ring_alone(tmp_path, wrdata, bench):
+    ring_path = write_ring(wrdata, tmp_path / "ring.dat", 1e-6, None)
+    result = bench("loopgain.py", "--ring", ring_path)
+    assert result.code == 0, result.stderr
+    assert set(result.figures) == {"ring_ratio"}
+    assert result.figures["ring_ratio"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_neither_file(bench):
+    result = bench("loopgain.py")
+    assert result.code != 0
+    assert result.stdout == ""
+
+
+def write_ring_then_burst(wrdata, path):
+    """A ring that has died out by 4 us, then a sustained 10 mV ring from 4 us to 8 us."""
+    time = np.arange(801) * RING_STEP
+    since = np.clip(time - 1e-6, 0, None)
+    out = 0.6 + 10e-3 * np.exp(-since / 0.2e-6) * np.sin(2 * np.pi * since / RING_PERIOD)
+    out += np.where(time > 4e-6, 10e-3 * np.sin(2 * np.pi * (time - 4e-6) / RING_PERIOD), 0.0)
+    return wrdata(path, ["time", "v(out)"], time, out)
+
+
+def test_ring_end_leaves_out_the_rest(tmp_path, wrdata, bench):
+    ring_path = write_ring_then_burst(wrdata, tmp_path / "ring.dat")
+    cut = bench("loopgain.py", "--ring", ring_path, "--ring-end", "4u")
+    whole = bench("loopgain.py", "--ring", ring_path)
+    assert cut.code == 0 and whole.code == 0, cut.stderr + whole.stderr
+
+    # The last quarter of 1 to 4 us starts 11 decay times after the kick
+    assert cut.figures["ring_ratio"] < 1e-3
+    assert whole.figures["ring_ratio"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("end, reason", [("9u", "does not hold --ring-end"), ("0.5u", "before the kick")])
+def test_ring_end_outside_the_record(tmp_path, wrdata, bench, end, reason):
+    ring_path = write_ring_then_burst(wrdata, tmp_path / "ring.dat")
+    result = bench("loopgain.py", "--ring", ring_path, "--ring-end", end)
+    assert result.code != 0
+    assert result.stdout == ""
+    assert reason in result.stderr
