@@ -31,20 +31,20 @@ xm5  d    vcp   c   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1
 xm6  v1   vcp   e   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * compensation
-* 14.5 um units of 0.32 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2
-xcc1a out e cap_cmim w=14.5u l=14.5u
-xcc1b out e cap_cmim w=14.5u l=14.5u
-xcc1c out e cap_cmim w=14.5u l=14.5u
-xcc1d out e cap_cmim w=14.5u l=14.5u
-xcc1e out e cap_cmim w=14.5u l=14.5u
-xcc1f out e cap_cmim w=14.5u l=14.5u
-xcc2a out f cap_cmim w=14.5u l=14.5u
-xcc2b out f cap_cmim w=14.5u l=14.5u
-xcc2c out f cap_cmim w=14.5u l=14.5u
-xcc2d out f cap_cmim w=14.5u l=14.5u
-xcc2e out f cap_cmim w=14.5u l=14.5u
-xcc2f out f cap_cmim w=14.5u l=14.5u
-xcc2g out f cap_cmim w=14.5u l=14.5u
+* 13.8 um units of 0.29 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2
+xcc1a out e cap_cmim w=13.8u l=13.8u
+xcc1b out e cap_cmim w=13.8u l=13.8u
+xcc1c out e cap_cmim w=13.8u l=13.8u
+xcc1d out e cap_cmim w=13.8u l=13.8u
+xcc1e out e cap_cmim w=13.8u l=13.8u
+xcc1f out e cap_cmim w=13.8u l=13.8u
+xcc2a out f cap_cmim w=13.8u l=13.8u
+xcc2b out f cap_cmim w=13.8u l=13.8u
+xcc2c out f cap_cmim w=13.8u l=13.8u
+xcc2d out f cap_cmim w=13.8u l=13.8u
+xcc2e out f cap_cmim w=13.8u l=13.8u
+xcc2f out f cap_cmim w=13.8u l=13.8u
+xcc2g out f cap_cmim w=13.8u l=13.8u
 
 * cascode gate replica
 * A flipped voltage follower copies t at tr. The follower xm1r carries only its own
@@ -82,6 +82,10 @@ xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u
 xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
+* 0.39 pF from out to V1 damps the local loop that CC1 and CC2 close through the output
+* stage, which rang near 8 MHz at 200 pF in low-power speed while the loop broken at fb
+* still showed 19 dB of gain margin
+xcm  out  v1  cap_cmim w=16u l=16u
 * 56u/0.3u in ten fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
 xmop out  v1    vdd vdd sg13_lv_pmos w=56u l=0.3u ng=10 as=12.3p ad=10.6p ps=71.6u pd=59.8u
 * 20u/0.5u pulls as hard as the PMOS pushes at the quiescent point

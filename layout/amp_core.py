@@ -463,6 +463,7 @@ def main():
     ends = [drawing.row(ROWS["n1"], snap(n1), x0), drawing.row(ROWS["n2"], snap(n2), x0)]
     ends.append(drawing.filter_capacitor("xcx", snap(max(ends) + 1.0), "n1", "n2"))
     ends.append(drawing.filter_capacitor("xcn", snap(ends[-1] + 2.5), "n1", "n2"))
+    ends.append(drawing.filter_capacitor("xcm", snap(ends[-1] + 2.5), "n2", "n2"))
     ptap_top = snap(n2 + tallest(devices, ROWS["n2"]) + poly + tap_space)
 
     # PMOS rows in one well
