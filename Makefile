@@ -34,11 +34,14 @@ signoff: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES := bias_ref core headroom offset stab
 
+# A missed row does not stop the loop, so that every bench's figures are written; the
+# target fails at the end if any bench did.
 crossings: layout
 	@mkdir -p build
-	@set -e; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/refbuf.toml $$bench --samples 0; \
-	done 2>&1 | tee build/crossings.txt
+	@rm -f build/crossings.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 >> build/crossings.txt 2>&1 || status=1; \
+	done; cat build/crossings.txt; exit $$status
 
 # longer sweep, outside CI
 stab-corners:

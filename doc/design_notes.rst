@@ -1,193 +1,312 @@
 Design notes
 ============
 
-These notes explain the first cut of refbuf as it stands, and record each design
-failure met on the way with its cause and fix. All figures come from the schematic.
-Unless another run is named, a figure comes from the CI run recorded in the README, and
-the bench and corner are given beside it. The operating points in the first table were
-printed by a separate ngspice run of the headroom deck at tt, fast speed, inp 0.6 V,
-with the drain current and gm of each device added to its output. That extra printing
-is not a committed bench.
+These notes explain refbuf as it stands and record each design failure met on the way,
+with its cause and fix. The amplifier core is judged as its extracted layout (Magic,
+capacitance only) and bias_ref and bias_dist as schematics. Unless another run is named,
+a figure comes from the CI run recorded in the README, on that view. Operating points
+and device currents come from scratch ngspice runs through ``signoff sim`` with device
+probes on the schematic (a bench of our own outside the repository, not committed),
+because probes into the extracted core do not survive its renumbering.
 
-Operating point
----------------
+Stage 1 and its bias
+--------------------
 
-The reference gives 4.78 uA at tt. bias_dist turns it into a master current of one
-unit (1.35 uA) or four units (4.9 uA), and every stage current except the bleed and
-the output stage follows the master.
+Stage 1 is a telescopic stack: tail, NMOS pair, NMOS cascodes, PMOS cascodes and a
+low-voltage cascode mirror. At 1.08 V and inp = 0.65 V the stack has about 0.8 V for
+four drain-source voltages on the ``fb`` side, so every device runs in weak or moderate
+inversion and the cascode gates follow the saturation voltages over the corners. Every
+stage-1 current, the bleed included, now scales with ``range``, so gm3/gm1 and the
+bleed's share are nearly the same in both speeds.
 
-.. list-table::
+.. list-table:: Operating point at tt, fast and low-power speed (schematic, scratch run)
    :header-rows: 1
 
    * - Device
      - Role
-     - Id (uA)
-     - gm (uS)
-     - gm/Id (1/V)
+     - Id fast / low power (uA)
+     - gm fast / low power (uS)
    * - xm0
-     - stage-1 tail
-     - 2.44
-     - 33
-     - 13.7
+     - tail, 13.4u/2u
+     - 4.93 / 1.51
+     - 98 / 39
    * - xm1, xm2
-     - input pair, 2u/8u
-     - 1.22
-     - 12.8
-     - 10.5
+     - pair, 4u/8u, moderate inversion
+     - 2.46 / 0.76
+     - 26.0 / 12.3
    * - xmb1, xmb2
-     - cascode bleed
-     - 4.66
-     - 38
-     - 8.1
+     - bleed, 8u/16u
+     - 3.78 / 1.22
+     - 33.9 / 16.9
    * - xm7, xm8
      - NMOS cascodes (gmC2 = gm8)
-     - 5.88
-     - 142
-     - 24.2
+     - 6.24 / 1.97
+     - 148 / 56
    * - xm3, xm4
-     - PMOS mirror
-     - 5.88
-     - 123
-     - 21.0
+     - PMOS mirror, 128u/1u in 4u fingers
+     - 6.24 / 1.97
+     - 165 / 59
    * - xm5, xm6
      - PMOS cascodes (gmC1 = gm6)
-     - 5.88
-     - 120
-     - 20.4
-   * - xm9
-     - stage-2 input
-     - 6.29
-     - 99
-     - 15.7
+     - 6.24 / 1.97
+     - 135 / 53
    * - xmop, xmon
      - output pair
-     - 59.9
-     - 942, 924
-     - 15.7, 15.4
+     - 60.5 / 29.0
+     - 1000, 930 / 598, 561
 
-The supply current is 119.5 uA fast and 60.1 uA low-power (idd bench, tt). That is a
-quarter and a half of the limits, because the output pair runs at 60 uA and not at the
-150 uA of the plan's current budget. The loop is still stable at every load, since the
-gain-bandwidth is set low (below).
+The pair sits in moderate inversion on purpose. A weak-inversion pair (the first try,
+20u/4u) has a Vgs near 0.25 V, which lifts the tail node t and every node above it, and
+at ss_hot with inp = 0.65 V the ``fb`` column then ran out of room (xm7 at -107 mV below
+its saturation voltage). The 4u/8u pair spends about 0.1 V more in Vgs, which the tail can
+give up at inp = 0.55 V, and costs gm1 per microampere.
 
-Gain-bandwidth and the size of CC
----------------------------------
+The cascode gates are set from iref times a resistor. The reference now runs its NMOS pair
+in weak inversion (16u/2u units), so iref*R is close to nUT ln4 times a resistor ratio and
+follows the weak-inversion saturation voltages with temperature. vcn comes from the replica
+described below with a 180-square resistor, vcp from an 80-square resistor in series with a
+4u/2u PMOS diode in bias_dist. Each resistor carries a constant copy of iref besides a
+scaled current, so its drop does not move with ``range``.
 
-The plan asked for gm1 = 50 uS and CC1 = CC2 = 3 pF. The pair as built, 2u/8u at
-1.22 uA a side, gives gm1 = 12.8 uS. With 3 pF each, gm1/(CC1 + CC2) would be 0.34 MHz,
-below the 0.5 MHz of the specification. CC1 and CC2 were therefore cut to 1.25 pF each
-(28.9 um square cap_cmim), which gives 0.79 MHz at tt and 0.548 MHz at ss_hot, the
-worst corner (stab, 1 nF). The margin at ss_hot is only 10 %. The offset fix below
-raises gm1 and brings CC back towards the plan's value.
+Headroom, judged per device
+---------------------------
 
-Offset under mismatch
----------------------
+The headroom bench gives each stage-1 device a replica of its own size in the bench, whose
+gate, drain and source copy the core's named nets through B-sources. The kit's PSP model
+then gives that device's saturation voltage (vdss) from node voltages alone, which the
+extracted core keeps. The row ``headroom`` takes the least Vds - vdss over the tail, the
+pair, the bleed, the NMOS cascodes and the output side of the mirror (xm4, xm6), where a
+device in triode lowers the gain at V1 or the injection points. Its limit is 0 mV. The
+input side of the mirror (xm3, xm5) is printed as ``margin_diode_mv`` without a row.
+There Vsg3 = Vsd3 + Vsd5, and at ff_hot in low-power speed Vsg3 is about 0.21 V while the
+two saturation voltages add to 0.27 V, so xm5 cannot be saturated at that corner with a
+weak-inversion mirror, and a stronger mirror would not fit the ``fb`` column at ss_hot.
+xm5 in triode only moves the mirror's drain voltage against xm4's, which shows as the
+systematic error of the ``func`` row (-1.70 mV at ff_hot).
 
-The track bench with 30 mismatch samples at ss_hot gives a sigma of 5.9 mV, and six of
-its 90 errors (30 samples at three input levels) lie outside 10 mV (worst -11.15 mV,
-sample 15). At ss_cold the sigma is
-5.5 mV and every sample passes (worst 9.27 mV). The plan's budget of 1.5 mV assumed
-gm3 close to gm1. In the first cut the mirror carries the bleed as well as half the
-tail, 5.9 uA, in a 40u/1u device in weak inversion, so gm3 is 123 uS against
-gm1 = 12.8 uS. The mirror's threshold mismatch is multiplied by nearly ten at the
-input. The bleed devices add a factor of three in the same way.
+In the CI run the least margin is 0.53 mV (ff_hot, xm6), with 0.97 mV at ss_cold (xm4) and
+2.78 mV at ss_hot (xm8). The three bind together: the vcp resistor trades xm4 at ss_cold
+against xm6 at ff_hot, and the output PMOS width trades xm8 at ss_hot against xm6 at
+ff_hot. The ``a0`` row shows that the stack keeps its gain everywhere, with the loop gain
+at 10 Hz between 82.1 and 92.1 dB (a device in triode would cost its intrinsic gain, 15 dB
+or more). The limit of 75 dB sits between the two.
 
-The fix is to raise gm1 rather than to lower gmC. The tail goes to about 10 uA with a
-pair of 8u/8u, which keeps the current density and thus the headroom of the pair, and
-gives gm1 near 50 uS. The bleed drops to 2.5 uA to 3.5 uA a side, and the replica
-devices are scaled with them. CC returns to about 3 pF each to hold the gain-bandwidth.
-This moves gm3/gm1 from 9.7 to about 3 and should bring the sigma under 2 mV. It has
-not been simulated yet, so the row stays in ``signoff/pending``.
+Offset
+------
 
-Headroom at the corners
------------------------
+The kit's mismatch library gives a threshold spread of 3.9 mV um for sg13_lv_nmos and
+2.2 mV um for sg13_lv_pmos (parameters ``sg13g2_lv_nmos_delvto_mm`` and
+``sg13g2_lv_pmos_delvto_mm``, divided by the square root of the gate area), and a
+current-factor spread of 0.5 % um and 0.33 % um, which adds little here. The process
+specification itself is not on this machine, so these figures were read from the model
+library. Referred to the input, the pair contributes its own spread and the mirror and
+bleed theirs times gm/gm1:
 
-The headroom bench writes the stage-1 node voltages at both speeds and both ends of the
-input range, and ``benches/headroom.py`` turns them into the drain-source voltage of each
-device, less four thermal voltages (103 mV at 27 C, 80 mV at -40 C, 123 mV at 85 C). Its
-notes name the device that sets each margin. At tt the least margin is 58 mV, at the
-tail M0 in fast speed with inp at 0.55 V. Three corners miss 50 mV:
-
-.. list-table::
+.. list-table:: Offset budget against the 30-sample runs (sigma in mV)
    :header-rows: 1
 
-   * - Corner
-     - Least margin (mV)
-     - Where
-   * - ss_cold
-     - 21.6
-     - mirror M3 (102 mV), fast speed, inp 0.65 V, while its cascode M5 has 338 mV
-   * - ss_hot
-     - 26.4
-     - tail M0 (150 mV), fast speed, inp 0.55 V; the pair M2 has 37.6 mV of margin in
-       low-power speed at inp 0.65 V
-   * - ff_hot
-     - -47.4
-     - PMOS cascode M5 (76 mV), low-power speed, inp 0.55 V, while M3 has 227 mV
+   * - Corner, speed
+     - Pair, 32 um2
+     - Mirror, 128 um2, x gm3/gm1
+     - Bleed, 128 um2, x gmb/gm1
+     - Budget
+     - CI run
+   * - ss_cold, fast
+     - 0.98
+     - 1.43 (x5.2)
+     - 0.60 (x1.2)
+     - 1.84
+     - 1.85
+   * - ss_hot, fast
+     - 0.98
+     - 1.68 (x6.1)
+     - 0.61 (x1.3)
+     - 2.04
+     - 2.12
+   * - ss_cold, low power
+     - 0.98
+     - 1.06 (x3.8)
+     - 0.62 (x1.3)
+     - 1.57
+     - 1.60
+   * - ss_hot, low power
+     - 0.98
+     - 1.23 (x4.5)
+     - 0.64 (x1.3)
+     - 1.70
+     - 1.76
 
-The mirror and its cascode share vdd - d (or vdd - V1) between them, and the split is set
-by vcp. The vcp branch runs a 1.5u/2u device at a much higher current density than the
-mirror, so its gate drive moves differently over process and temperature. At ss_cold
-vcp sits too high for the mirror and at ff_hot too low for the cascode. The fix is to
-build vcp from a device at the mirror's own density, so that the split tracks. At
-ss_hot in fast speed the tail is squeezed by the pair's Vgs at 1.2 uA a side, so a pair
-at a lower current density gives the tail its room back. Tracking is not lost at any of
-these corners. The worst func error is -1.22 mV at ff_hot (track bench).
-
-Four thermal voltages is the saturation voltage of a device in weak inversion. It fits
-the mirror and the cascodes (gm/Id 20 to 24 at tt) but not the pair and the tail, which
-run at gm/Id 10.5 and 13.7 and need more. By the EKV estimate
-Vdsat = 2 UT sqrt(IC + 0.25) + 3 UT, with the inversion coefficient IC taken from gm/Id
-and a slope factor of 1.3, the pair needs about 0.20 V and the tail about 0.16 V at tt.
-At tt the pair has 0.18 V to 0.21 V and the tail 0.16 V to 0.33 V (headroom bench
-notes), so both sit at the edge of saturation even where the row is met. The row is therefore optimistic for
-those two devices. A check against each device's own saturation voltage comes with the
-next change of the stage-1 currents.
+The worst of the 90 fast-speed errors is -5.39 mV (ss_hot, sample 20) and of the 60
+low-power errors -4.37 mV. The first circuit had a sigma of 5.9 mV because its mirror ran
+at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
+The mirror is still the largest share. It is kept in weak inversion because the ``fb``
+column has no room for a larger Vsg3, and its area (128 um2 a side) is what holds its
+share near 1.5 mV.
 
 The vcn replica
 ---------------
 
-The NMOS cascode gate must follow inp, because the pair's sources follow inp and the
-window for b and f is under 0.1 V wide. The replica of the input stack (a follower with
-the pair's device and current density, a resistor for the pair's drain-source room and
-a cascode-density diode) needs inp. It is therefore placed in amp_core beside the pair
-and not in bias_dist, which has no inp port.
+The NMOS cascode gate must follow inp, since b and f follow t. The first replica ran its
+follower on a difference of currents and starved at ss_cold in low-power speed. The
+replica is now a flipped voltage follower. The follower xm1r (0.3 of a pair device) is fed
+by its own PMOS source xmrf, a copy of the master, so it runs at the pair's current
+density. The shunt xm0r, driven from the follower's drain, takes whatever reaches tr, so
+the string current (xmrs, xm7r and the resistor) never subtracts from the follower. A
+0.15 pF capacitor at the follower's drain closes the small loop.
+
+.. list-table:: Replica under mismatch, 30 samples a corner, inp 0.55 and 0.65 V (schematic, scratch run)
+   :header-rows: 1
+
+   * - Corner, speed
+     - Follower current (nA)
+     - tr - t (mV)
+     - b - t (mV)
+   * - ss_cold, low power
+     - 103 to 125
+     - -18.2 to -4.4
+     - 115 to 155
+   * - ss_cold, fast
+     - 369 to 436
+     - -17.8 to -2.1
+     - 129 to 171
+   * - ss_hot, low power
+     - 192 to 216
+     - -20.0 to -5.6
+     - 195 to 236
+   * - ss_hot, fast
+     - 621 to 701
+     - -14.4 to 0.4
+     - 220 to 268
+
+vcn moves by 96 mV when inp moves by 100 mV, in every sample.
+
+HCFC ratio and gain-bandwidth
+-----------------------------
+
+gm6 is 0.85 to 0.95 of gm8 over the corners, so CC1 is six and CC2 seven units of the same
+13.8 um cap_cmim, drawn in one array. The ``hcfc`` bench reads the ratio from node
+voltages: with ``out`` driven through 1 F and inp, fb and V1 held, CC1 and CC2 inject
+j w CC vout into e and f, which see their cascodes' source admittance, so
+Im v(f) / Im v(e) at 100 kHz is (gmC1/CC1)/(gmC2/CC2). The same bench gives gmC/gm1 from
+v(b) - v(f) with the signal at fb. A scratch run against device probes at tt agreed with
+(gm + gmb + gds)/CC within 0.5 %, about 2 % above gm/CC alone. The CI run reads 1.13 to
+1.20. The row's band, 0.8 to 1.25, follows from settling: a mismatch leaves a pole-zero
+doublet near gmC/CC (about 6 MHz), whose residue is about the relative mismatch, and even
+a 25 % residue decays to 0.1 % of the step in about 0.15 us, against 6 us allowed.
+
+The gain-bandwidth is gm1/(CC1 + CC2), about 3.9 pF in all. In the CI run it is 0.651 MHz
+at the worst corner in fast speed (ss_hot) and 0.310 MHz at low power. The spread between
+corners (0.65 to 1.41 MHz) comes mostly from iref, which follows T/R.
+
+Inner loop and the load-step row
+--------------------------------
+
+The loop broken at ``fb`` does not see the local loop that CC1 and CC2 close around the
+output stage, whose crossover is about gm_out CC/(C_V1 CL). On the extracted core at
+200 pF, ss_cold, low-power speed, a 2 uA load step overshot by 33 % (load-step bench,
+extracted core, run before the fix) while the loop gain showed 19 dB of gain margin, and
+the 1 pC kick's ``ring_ratio`` read 2e-6 because the ringing was over before its window.
+The fix is a 0.39 pF capacitor from ``out`` to V1, which damps that loop. It costs about
+8 % of gain-bandwidth, so the CC units went from 14.5 um to 13.8 um. The ``overshoot`` row
+(at most 25 %, the overshoot of a second-order response at about 45 degrees of phase
+margin) now reads at most 4.1 % (ff_hot, 1 nF, fast speed).
+
+Layout
+------
+
+``layout/amp_core.py`` draws the core from the kit's PCells (PNG in
+``doc/amp_core_layout.png``, 136 x 109 um). The pair is split into two units a side in an
+ABBA row with dummies, the follower xm1r beside it. The mirror is 32 two-finger units in an
+alternating row with a dummy at each end, the PMOS cascodes ABAB BABA, the NMOS cascodes
+ABBA. CC1 and CC2 form a 3 x 5 array of equal units with two dummies whose plates are both
+tied to ``out``. Each row has its own channel of Metal3 tracks, one a net, and Metal4
+trunks on the left join the channels. The three small capacitors (the follower loop, the
+vcn bypass and out-to-V1) sit right of the NMOS rows, which stretches the wells and ties
+to the core's full width. That area could be recovered by placing them beside the CC
+array.
+
+The kit's deck finds no error (about 590 rules, density and antenna not run) and LVS
+matches 40 devices. LU.b is also measured by ``layout/lub.py`` as the largest distance from
+any part of an N+ area in the P-well to a tie: 8.78 um. signoff's command benches must read
+the simulated netlist, so that measurement runs in ``make lub`` and the row is listed as a
+``tool:`` item. The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are judged by
+the kit's deck in ``signoff run``; we write no check of our own for them.
+
+The schematic's xrr reads ``l=44.05u b=3``, four stripes as drawn. The rppd model's
+length is (b+1)l plus the bends, so this is exactly the 180 squares of the design.
+
+Crossings
+---------
+
+``make crossings`` runs the bias_ref, core, headroom, offset and stab benches at the
+crossings the ranges allow: ss at -40 C (with worst-case and with best-case passives), ss
+at 85 C with best-case passives, ff at 1.08 V and 85 C, and ff at 1.32 V at both
+temperature ends with worst-case passives. Figures from its one run in this version
+(extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at the crossings
+     - Where
+   * - ref_current (2 to 10 uA)
+     - 2.89 to 6.34 uA
+     - ss_cold
+   * - ref_start (at most 5 us)
+     - 0.105 us
+     - ff at 1.08 V, 85 C
+   * - core_err (within 10 mV)
+     - -0.96 mV
+     - ff, 85 C, worst-case passives
+   * - headroom (at least 0 mV)
+     - -11.0 mV (xm0), -8.9 mV (xm6)
+     - ss, 85 C, best-case passives; ff, 85 C, worst-case passives
+   * - func (within 10 mV)
+     - -1.64 mV
+     - ff, 85 C, worst-case passives
+   * - gbw_fast (at least 0.5 MHz)
+     - 0.715 MHz
+     - ss_cold
+   * - pm, gm (45 deg, 10 dB)
+     - 63.2 deg, 15.2 dB
+     - ff at 1.08 V, 85 C; ss, -40 C, best-case passives
+
+The headroom misses are listed in ``signoff/pending``. With best-case passives iref runs
+higher, so the tail's saturation voltage grows at ss, 85 C, and with worst-case passives
+at ff, 85 C the vcp resistor's drop leaves xm6 short. The buffer still tracks within
+1.7 mV and every loop margin holds there.
 
 Start-up and its planted fault
 ------------------------------
 
-The beta multiplier has a second stable state with no current. The start-up device
-xn_kick pulls pgate down while the sense device sees no current in the unit branch, and
-the long pull-up leaves at most 0.45 uA (ff_cold) once the reference runs. From the
-zero-current state the reference reaches half its current in 18 ns to 52 ns over the
-corners (bias_ref bench).
+The beta multiplier has a second stable state with no current. xn_kick pulls pgate down
+while the sense device sees no current in the unit branch, and the long pull-up leaves at
+most 0.45 uA (ff_cold) once the reference runs. From the zero-current state the reference
+reaches half its current in 34 ns to 95 ns over the corners (bias_ref bench).
 
-The planted fault ``startup_open`` lifts the drain of xn_kick. The reference then still
-starts on its own, because in weak inversion its loop gain at zero current is above
-one, but slowly at the cold slow corner. The faulty copy reaches half current in
-48 us at ss_cold and in 0.06 us to 0.34 us at the other corners (bias_ref bench on a
-patched copy, every corner, run by ``signoff sim``). A ``signoff sim`` run of ``track``
-at tt on the patched copy gave the same figures as the clean design, so ``func_tt``,
-which runs at tt alone, can't catch the fault. The fault is aimed at the
-``ref_start`` row instead (at most 5 us from the zero-current state), which catches it
-at ss_cold. The start-up rows of the whole buffer (``startup_err`` and
-``startup_iref``) are the check that would fail if the reference never started.
+The planted fault ``startup_open`` lifts the drain of xn_kick. With the units now in weak
+inversion the faulty reference no longer starts at ss_cold at all (0.0001 uA after 100 us)
+and takes 0.1 to 1.5 us elsewhere (bias_ref bench on a patched copy, every corner). The
+fault is aimed at ``ref_start`` (at most 5 us).
 
-Probes inside the cells
------------------------
+Design failures met in this version
+-----------------------------------
 
-The first cut carried 0 V sources as ammeters: one between bias_ref and bias_dist in the
-top cell, and two in bias_ref for the start-up currents. An ideal source has no place
-between the blocks of the IP, and it would also stand in the way of LVS. They were
-removed. The benches now read the reference current as the drain current of the output
-sink xn_out, and the start-up current as the drain currents of xp_pull and xn_kick.
-Such device probes only work on the schematic, which is where bias_ref stays.
-
-Instance names
---------------
-
-amp_core had two instances called xmb2, the bleed device at f and the stage-2 current
-source. ngspice accepted the netlist, because the kit's NMOS and PMOS expand to devices
-of different names, and the operating point was correct. A probe or an LVS run on that
-name would have been ambiguous, so the stage-2 source is now xm13. The headroom figures
-were the same before and after the rename.
+- A weak-inversion pair left no room in the ``fb`` column at ss_hot. Fixed with the
+  moderate-inversion 4u/8u pair (above).
+- A single-finger PMOS wider than about 20 um has a threshold about 0.1 V higher than the
+  same width in fingers of 16 um or less, in the kit's model (a 30u/1u diode at 6 uA had
+  Vsg 0.49 V, four 7.5u fingers 0.39 V). The mirror drawn as one finger squeezed the stack.
+  Every PMOS now uses fingers of 6 um or less.
+- A vcp branch of resistor plus a diode at the cascodes' density grew too fast with
+  temperature: margins at ff were 90 mV larger than at ss. A shorter resistor with a denser
+  4u/2u diode, whose Vsg falls with temperature, evened the corners.
+- On the extracted core the cascode gate vcn picked up 56 fF of coupling, and the loop
+  rang near 8 MHz at 200 pF, ss_cold, low power (gain margin 11.6 dB against 22.7 dB on
+  the schematic). A 0.5 pF cap_cmim from vcn to vss holds the cascode gates still.
+- The output stage's local loop rang at 200 pF in low-power speed (above), fixed with the
+  out-to-V1 capacitor.
+- The headroom replicas are drawn from the schematic's one-finger pair device, while the
+  layout splits it into two 2 um fingers, so on the extracted core the pair's vdss reads
+  6 mV high and its margin 6 mV pessimistic.

@@ -3,9 +3,11 @@ Design review
 
 The plan of refbuf was broken against the specification by hand analysis before any
 simulation (R1 to R6), and a second reading of the plan added two cases on the
-verification (V1 and V2). Each entry gives the case that fails, how serious it is,
+verification (V1 and V2). A review of the first circuit, by reading its netlists, decks
+and runs and by short runs on copies of the schematic, added C1 to C12. Each entry gives the case that fails, how serious it is,
 what the design or the benches do about it and which run shows it. Figures come from
-the schematic, in the CI run recorded in the README, unless another run is named.
+the CI run recorded in the README (extracted core, schematic bias blocks), unless another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +24,13 @@ the schematic, in the CI run recorded in the README, unless another run is named
        triode at inp 0.65 V and ss_hot, and leaves too little room above V1 for M4
        and M6 at ff_hot.
      - serious
-     - Mirror M3/M4 at 40u/1u in weak inversion (gm/Id near 21 at tt, from the
-       operating-point run in the design notes), vcn from a replica of the input
-       stack so that b and f follow inp, vcp from a low-voltage cascode branch. The
-       margin still misses 50 mV at ss_cold, ss_hot and ff_hot (see
-       ``signoff/pending``), and the weak-inversion mirror costs offset.
-     - ``headroom`` bench, rows ``headroom`` and ``gmc_ratio`` at every corner;
-       ``track`` rows ``func_tt``, ``func`` and ``mc_offset``. The crossing run at
-       ff, 1.08 V, 85 C has not been made yet.
-     - open
+     - Mirror xm3/xm4 at 128u/1u in 4u fingers in weak inversion, a moderate-inversion
+       pair, vcn from a flipped-follower replica and vcp from iref times a resistor plus
+       a diode. Each device is judged against its own saturation voltage (see C8).
+     - ``headroom`` row at every corner (least margin 0.53 mV, ff_hot); ``a0`` row;
+       ``func``; the crossings (``make crossings``), where two cases miss and are
+       listed in ``signoff/pending``.
+     - fixed at the five corners
    * - R2
      - Scaling every stage-1 current by four in low-power speed drops gmC/gm1 to about
        1.6, which caps the gain margin near 10 dB.
@@ -83,14 +83,11 @@ the schematic, in the CI run recorded in the README, unless another run is named
        right-half-plane pole pair makes the phase rise instead of crossing -180
        degrees. No transient ran below 1 nF.
      - serious
-     - ``stab`` also runs the closed loop and kicks the output with a 20 uA, 50 ns
-       current pulse (1 pC). ``loopgain.py --ring`` prints the largest deviation in
-       the last quarter of the record over the largest deviation after the kick.
-       Our core has an output transconductance near 1.9 mS and CC of 1.25 pF each,
-       not the plan's 12.7 mS and 3 pF, and the ratio stays below 1e-6 at every corner.
-     - Row ``ring`` (at most 0.1) at both speeds, 200 pF, 470 pF and 1 nF, both
-       input levels, every corner; ``tests/test_loopgain.py`` (decaying, sustained
-       and flat rings, missing record).
+     - The ``kick`` bench kicks the closed loop with a 20 uA, 50 ns current pulse
+       (1 pC) and steps a 2 uA load current on and off. The kick alone missed a
+       ringing local loop (C5), so the load step judges damping.
+     - Rows ``ring`` and ``overshoot`` at both speeds, 200 pF, 470 pF and 1 nF, both
+       input levels, every corner; ``tests/test_loopgain.py``, ``tests/test_damping.py``.
      - fixed
    * - V2
      - A reference that never starts leaves out flat, and a flat output never leaves
@@ -104,4 +101,86 @@ the schematic, in the CI run recorded in the README, unless another run is named
        corner; rows ``ref_start`` and ``ref_current`` on ``bias_ref``; fault
        ``startup_open``; ``tests/test_startup.py`` (buffer not started, reference
        not started).
+     - fixed
+   * - C1
+     - Offset under mismatch missed at fast speed: sigma 5.9 mV at ss_hot, 6 of 180
+       errors outside 10 mV, because gm3 was about 10 gm1 and the bleed about 3 gm1.
+     - serious
+     - Mirror of 128 um2 a side, bleed scaled with range, pair current doubled. The
+       offset budget in the design notes matches the 30-sample sigma within 5 %.
+     - ``mc_offset``: sigma 1.85 mV (ss_cold) and 2.12 mV (ss_hot), worst -5.39 mV.
+     - fixed
+   * - C2
+     - Low-power offset twice as bad and no row on it (sigma 11.9 mV at ss_cold).
+     - serious
+     - Every stage-1 current, the bleed included, scales with range.
+     - Row ``mc_offset_lp`` (``offset`` bench, 30 samples, ss_cold and ss_hot): sigma
+       1.60 and 1.76 mV, worst -4.37 mV.
+     - fixed
+   * - C3
+     - The vcn follower ran on a difference of currents and starved (5 nA for one
+       seed at ss_cold, low power).
+     - serious
+     - Flipped voltage follower: the follower has its own source, a shunt takes the
+       string current.
+     - Follower current 103 nA or more in 30 samples at ss_cold, low power, and vcn
+       tracking, in the design notes (scratch run); ``headroom`` and ``a0`` rows.
+     - fixed
+   * - C4
+     - HCFC ratio off: gm6/gm8 0.76 to 0.88 with CC1 = CC2.
+     - moderate
+     - CC1 six and CC2 seven equal units.
+     - Row ``hcfc_ratio`` (0.8 to 1.25) from node voltages: 1.13 to 1.20.
+     - fixed
+   * - C5
+     - The ``ring`` row could not fail on a lightly damped loop.
+     - serious
+     - Load-step bench; the step found a local loop ringing at 200 pF, low power
+       (33 % overshoot on the extracted core), damped by 0.39 pF from out to V1.
+     - Row ``overshoot`` (at most 25 %): worst 4.1 %.
+     - fixed
+   * - C6
+     - Device probes into the core fail after extraction.
+     - serious
+     - Replicas driven by node voltages for vdss; AC node voltages for gmC/gm1 and the
+       HCFC ratio.
+     - Every own row of amp_core runs on the extracted core in CI.
+     - fixed
+   * - C7
+     - Gain-bandwidth margin 10 % at ss_hot.
+     - moderate
+     - Pair current doubled, CC from units sized for 0.65 MHz at the worst corner.
+     - ``gbw_fast``: 0.651 MHz (ss_hot); ``gbw_lp``: 0.310 MHz.
+     - fixed
+   * - C8
+     - Headroom judged against four thermal voltages.
+     - moderate
+     - Each device against its own vdss from the kit's model; loop gain at 10 Hz.
+     - Rows ``headroom`` (0.53 mV at ff_hot) and ``a0`` (82.1 dB at ss_hot).
+     - fixed at the five corners, open at two crossings
+   * - C9
+     - The kit deck's LU.b is weaker than the rule.
+     - moderate
+     - ``layout/lub.py`` measures every part of every N+ area (8.78 um on the core).
+     - ``make lub`` in ``make test``, ``tests/test_lub.py``; ``tool:`` rows in
+       ``signoff/pending``.
+     - open (tool)
+   * - C10
+     - A range change moves the line by 30 to 50 mV.
+     - moderate
+     - Not addressed in this version.
+     - None yet.
+     - open
+   * - C11
+     - Little DC sink current at low power.
+     - moderate
+     - Not addressed in this version.
+     - None yet.
+     - open
+   * - C12
+     - CI time: the kick ran with every mismatch sample of ``stab``.
+     - minor
+     - The kick and the load step are a bench of their own; ``mc_pm`` runs the AC
+       sweep only.
+     - CI wall time in the README.
      - fixed

@@ -21,40 +21,53 @@ ngspice.
 ```
 
 `refbuf` (`cells/refbuf.spice`) is the top cell and only wires the three blocks. The
-user ties `fb` to `out` at the decoupling capacitor.
+user ties `fb` to `out` at the decoupling capacitor. amp_core, with CC1 and CC2, is drawn
+by `layout/amp_core.py` from the kit's PCells and is simulated extracted; bias_ref and
+bias_dist stay schematics.
+
+![amp_core layout](doc/amp_core_layout.png)
 
 ## Results
 
-All figures below are from the schematic (bias_ref, bias_dist and amp_core as
-transistors with junction areas and estimated wire loads), at the typical corner
-(tt, 1.2 V, 27 C), in the whole CI run of this version (`.ci/run` on a clean clone, 2026-12-24).
-The limits are the specification's.
+The figures below are from the CI run of this version (CI_RUN_LINE), with amp_core
+extracted from its layout (capacitance only) and bias_ref and bias_dist as schematics
+with junction areas and estimated wire loads. Each row gives its worst figure over the
+five corners (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 and 85 C) and the corner
+where it occurs. The limits are the specification's, and those marked as our own.
 
-| Row | Condition | tt figure | Limit | Bench |
-|---|---|---|---|---|
-| Gain-bandwidth, fast | 1 nF, inp 0.55 and 0.65 V | 0.787 to 0.799 MHz | at least 0.5 MHz | stab |
-| Gain-bandwidth, low power | 1 nF, inp 0.55 and 0.65 V | 0.346 to 0.358 MHz | at least 0.12 MHz | stab |
-| Phase margin | both speeds, 200 pF to 1 nF | 79.6 to 87.5 deg | at least 45 deg | stab |
-| Gain margin | both speeds, 200 pF to 1 nF | 20.3 to 24.8 dB | at least 10 dB | stab |
-| Phase margin at 3 nF (stretch) | fast | 65.3 deg | at least 30 deg | stab |
-| Ringing after a 1 pC kick | both speeds, 200 pF to 1 nF | at most 4.4e-7 | at most 0.1 | stab |
-| Settling to 0.1 %, rising step | fast, 1 nF, 0.55 to 0.65 V | 0.98 us | at most 6 us | settle |
-| Settling to 0.1 %, falling step | fast, 1 nF, 0.65 to 0.55 V | 1.46 us | at most 6 us | settle |
-| Supply current, fast | reference included | 119.5 uA | at most 500 uA | idd |
-| Supply current, low power | reference included | 60.1 uA | at most 140 uA | idd |
-| Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 0 to 2.81 us | at most 50 us | startup |
-| Output minus input after start-up | same | -0.47 to -0.18 mV | within 10 mV | startup |
-| Tracking error (func_tt) | 0.55, 0.60, 0.65 V, both speeds | -0.51 to -0.18 mV | within 10 mV | track |
-| Reference current | bias_ref alone | 4.78 uA | 2 to 10 uA | bias_ref |
-| Stage-1 headroom (above 4 kT/q) | both speeds, inp 0.55 and 0.65 V | 58.2 mV | at least 50 mV | headroom |
-| gmC over gm1 | same | 9.4 | at least 2.5 | headroom |
+| Row | Condition | Worst figure | Where | Limit | Bench |
+|---|---|---|---|---|---|
+| Tracking error (func_tt) | 0.55, 0.60, 0.65 V, both speeds | -0.35 mV | tt, fast | within 10 mV | track |
+| Tracking error (func) | same, every corner | -1.70 mV | ff_hot, fast | within 10 mV | track |
+| Gain-bandwidth, fast | 1 nF, inp 0.55 and 0.65 V | 0.651 MHz | ss_hot | at least 0.5 MHz | stab |
+| Gain-bandwidth, low power | 1 nF | 0.310 MHz | ss_hot | at least 0.12 MHz | stab |
+| Phase margin | both speeds, 200 pF to 1 nF | 64.0 deg | ff_hot, fast, 1 nF | at least 45 deg | stab |
+| Gain margin | both speeds, 200 pF to 1 nF | 15.7 dB | ff_cold, fast, 1 nF | at least 10 dB | stab |
+| Phase margin at 3 nF (stretch) | fast | 42.8 deg | ff_hot | at least 30 deg | stab |
+| Settling to 0.1 %, rising step | fast, 1 nF | 1.05 us | ss_hot | at most 6 us | settle |
+| Settling to 0.1 %, falling step (own) | fast, 1 nF | 2.09 us | ss_cold | at most 6 us | settle |
+| Supply current, fast | tt, reference included | 127.7 uA | tt | at most 500 uA | idd |
+| Supply current, low power | tt, reference included | 71.0 uA | tt | at most 140 uA | idd |
+| Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 8.98 us | ss_cold, low power, 1 us | at most 50 us | startup |
+| Phase margin under mismatch | 30 samples, fast, 1 nF | 68.7 deg | ss_hot | at least 40 deg | stab |
+| Offset under mismatch | 30 samples, fast, 1 nF | -5.39 mV (sigma 2.12 mV) | ss_hot | within 10 mV | track |
+| Offset under mismatch, low power (own) | 30 samples | -4.37 mV (sigma 1.76 mV) | ss_hot | within 10 mV | offset |
+| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 4.1 % | ff_hot, fast, 1 nF | at most 25 % | kick |
+| Ringing after a 1 pC kick (own) | same | 7.7e-6 | ss_cold | at most 0.1 | kick |
+| Loop gain at 10 Hz (own) | same | 82.1 dB | ss_hot | at least 75 dB | stab |
+| Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 0.53 mV | ff_hot | at least 0 mV | headroom |
+| gmC over gm1 (own) | same | 4.24 | ss_cold, low power | at least 2.5 | hcfc |
+| (gmC1/CC1)/(gmC2/CC2) (own) | same | 1.13 to 1.20 | ff_hot | 0.8 to 1.25 | hcfc |
+| Reference current (own) | bias_ref alone | 2.89 to 7.56 uA | ss_cold, ff_hot | 2 to 10 uA | bias_ref |
+| amp_core alone, output minus input (own) | fast-speed bias from the bench | CORE_ERR | CORE_AT | within 10 mV | core |
+| LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | make lub |
 
-The offset under mismatch is judged at the slow corners only. In the same CI run it
-reached -11.15 mV at ss_hot (6 of its 90 errors outside 10 mV, sigma 5.9 mV), so that
-row is not met yet. Rows that are not met at some corner are listed, with their figures,
-in `signoff/pending`, which CI prints. The phase and gain margins come from the unwrapped
-loop phase, and every gain margin in this run was read at a -180 degree crossing above
-the unity-gain frequency, none at a phase minimum.
+amp_core passes the kit's DRC deck with no error and matches its schematic in LVS
+(`signoff run signoff/amp_core.toml`). The model rows `model_gbw` and `model_settle` are
+not built yet. The specification's check ends in SIGNOFF OPEN: everything that fails is
+in `signoff/pending`, which CI prints. It holds the model and its fault, the two `tool:`
+rows on LU.b and the headroom row at two crossings outside the lock's corners (design
+notes, Crossings).
 
 ## Set-up
 
@@ -62,20 +75,19 @@ Two commands do the set-up and the runs on a fresh machine:
 
 ```
 .ci/run         # installs make, patch and pytest, prints signoff/pending, runs make test
-make            # track and stab at the typical corner, figures printed
+make            # draws the core, then track and stab at the typical corner
 ```
 
-`make test` runs the pytest tests of the measurement scripts (`tests/`) and
-`signoff run` on every configuration in `signoff/`. The project needs `signoff`, the
+`make test` runs the pytest tests of the measurement scripts (`tests/`), draws the core
+(`make layout`, which needs the `klayout` Python module of `$PYTHON_EXE`), measures LU.b
+on it (`make lub`) and runs `signoff run` on every configuration in `signoff/`.
+`make crossings` runs each block's shortest bench at the crossings of the ranges, outside
+CI, and writes `build/crossings.txt`. The project needs `signoff`, the
 installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-24) took 288 s, of which the 297 simulations of the spec check took 270 s. The
-slowest single runs were the start-up decks with the 1 us ramp, 16 s to 17 s each (the
-longest at ff_hot, fast speed), because their time step is held to 5 ns through the
-whole record. The faults check took 2 s.
+CI_TIME_PARAGRAPH
 
 ## Layout of the project
 
@@ -83,13 +95,15 @@ whole record. The faults check took 2 s.
 |---|---|
 | `cells/` | one subcircuit a file: `bias_ref`, `bias_dist`, `amp_core` and the top cell `refbuf` |
 | `benches/` | ngspice decks and their Python post scripts |
-| `signoff/` | the locked limits (copied unchanged), the configuration `refbuf.toml` and `pending` |
-| `tests/` | pytest tests of the post scripts, and `faults/` with the planted fault |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the core's klayout.db script and the LU.b measurement |
+| `signoff/` | the locked limits (copied unchanged), `refbuf.toml`, `amp_core.toml` (the drawn core), `crossings/` and `pending` |
+| `tests/` | pytest tests of the post scripts and the LU.b measurement, and `faults/` with the planted faults |
+| `doc/` | the design review table, the design notes and the layout picture |
 
 The IP has no clocked logic. The `range` pin is decoded by a two-transistor inverter in
 bias_dist, so there is no logic bench, no digital flow and no logic fault.
 
-Not built yet, and listed in `signoff/pending`: the Python model with its bench and rows,
-the drawn and extracted core with its layout fault, and the circuit fault that must move
-a figure of the model.
+The planted faults are `startup_open` (the start-up device's drain lifted, caught by
+`ref_start`) and `cc2_on_e` (CC2's plate drawn onto e, caught by LVS). Not built yet, and
+listed in `signoff/pending`: the Python model with its bench and rows, and the circuit
+fault that must move a figure of the model.
