@@ -116,28 +116,32 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 1.85
+     - 2.28
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 2.12
+     - 2.56
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 1.60
+     - 1.93
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 1.76
+     - 2.12
 
-The worst of the 90 fast-speed errors is -5.39 mV (ss_hot, sample 20) and of the 60
-low-power errors -4.37 mV. The first circuit had a sigma of 5.9 mV because its mirror ran
+The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
+levels) and the 60 low-power ones. It lies 10 to 25 % above the budget. The extracted core
+draws one mismatch a finger (the mirror is 32 devices a side), so its samples are not the
+schematic's, and a sigma from 30 samples is itself uncertain by about 13 %. On the schematic the same rows give
+1.85, 2.12, 1.60 and 1.77 mV (``signoff sim --schematic``), within 5 % of the budget. The worst of the fast-speed errors is
+-5.39 mV (ss_hot, sample 20) and of the low-power errors -4.37 mV. The first circuit had a sigma of 5.9 mV because its mirror ran
 at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
 column has no room for a larger Vsg3, and its area (128 um2 a side) is what holds its

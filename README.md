@@ -29,11 +29,11 @@ bias_dist stay schematics.
 
 ## Results
 
-The figures below are from the CI run of this version (CI_RUN_LINE), with amp_core
+The figures below are from the CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25), with amp_core
 extracted from its layout (capacitance only) and bias_ref and bias_dist as schematics
 with junction areas and estimated wire loads. Each row gives its worst figure over the
 five corners (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 and 85 C) and the corner
-where it occurs. The limits are the specification's, and those marked as our own.
+where it occurs. The limits are the specification's, except in the rows marked own.
 
 | Row | Condition | Worst figure | Where | Limit | Bench |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ where it occurs. The limits are the specification's, and those marked as our own
 | Supply current, low power | tt, reference included | 71.0 uA | tt | at most 140 uA | idd |
 | Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 8.98 us | ss_cold, low power, 1 us | at most 50 us | startup |
 | Phase margin under mismatch | 30 samples, fast, 1 nF | 68.7 deg | ss_hot | at least 40 deg | stab |
-| Offset under mismatch | 30 samples, fast, 1 nF | -5.39 mV (sigma 2.12 mV) | ss_hot | within 10 mV | track |
-| Offset under mismatch, low power (own) | 30 samples | -4.37 mV (sigma 1.76 mV) | ss_hot | within 10 mV | offset |
+| Offset under mismatch | 30 samples, fast, 1 nF | -5.39 mV (sigma 2.56 mV) | ss_hot | within 10 mV | track |
+| Offset under mismatch, low power (own) | 30 samples | -4.37 mV (sigma 2.12 mV) | ss_hot | within 10 mV | offset |
 | Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 4.1 % | ff_hot, fast, 1 nF | at most 25 % | kick |
 | Ringing after a 1 pC kick (own) | same | 7.7e-6 | ss_cold | at most 0.1 | kick |
 | Loop gain at 10 Hz (own) | same | 82.1 dB | ss_hot | at least 75 dB | stab |
@@ -59,7 +59,7 @@ where it occurs. The limits are the specification's, and those marked as our own
 | gmC over gm1 (own) | same | 4.24 | ss_cold, low power | at least 2.5 | hcfc |
 | (gmC1/CC1)/(gmC2/CC2) (own) | same | 1.13 to 1.20 | ff_hot | 0.8 to 1.25 | hcfc |
 | Reference current (own) | bias_ref alone | 2.89 to 7.56 uA | ss_cold, ff_hot | 2 to 10 uA | bias_ref |
-| amp_core alone, output minus input (own) | fast-speed bias from the bench | CORE_ERR | CORE_AT | within 10 mV | core |
+| amp_core alone, output minus input (own) | fast-speed bias from the bench | -0.83 mV | ff_hot | within 10 mV | core |
 | LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | make lub |
 
 amp_core passes the kit's DRC deck with no error and matches its schematic in LVS
@@ -87,7 +87,12 @@ installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_R
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-CI_TIME_PARAGRAPH
+The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-25) took 566 s, of which the 437 simulations of `signoff run signoff/refbuf.toml`
+took 539 s and `signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its row and the
+layout fault) about 15 s. The slowest single runs were the `kick` decks at ff_hot and 1 nF,
+55 s to 63 s each, whose 45 us record at a 2 ns step holds the load step long enough to
+settle. The mismatch rows run the AC sweep and the short transients only.
 
 ## Layout of the project
 
