@@ -15,8 +15,8 @@ cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
 ikick 0 load1 pulse(0 20u 1u 1n 1n 50n 1)
 
-* 2 uA sink from 1 us to 23 us, a tenth of the output stage's least idle current
-* (18.7 uA at ss_cold in low-power speed), so the response stays linear
+* 2 uA sink from 1 us to 23 us, an eighth of the output stage's least idle current
+* (15.6 uA at ss_cold in low-power speed), so the response stays linear
 rin2 ins inp2 1k
 xstep vdd 0 inp2 fb2 out2 range refbuf
 rwire2 out2 load2 0.2

@@ -11,7 +11,7 @@ xm1  b    fb    t   vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xm2  f    inp   t   vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cascode bleed
-* 8u/16u, 1.5 times the pair current in both speeds, long and dense so gm stays near 1.5 gm1
+* 8u/16u, 1.5 times the pair current in both speeds, long and dense so gm stays near 1.3 gm1
 xmb1 b    vbleed vss vss sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb2 f    vbleed vss vss sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -60,7 +60,7 @@ xcx  x    vss cap_cmim w=10u l=10u
 * 0.5 pF holds the cascode gates still above a few hundred kHz. Without it the extracted
 * coupling into vcn made the follower loop and the cascodes ring near 8 MHz.
 xcn  vcn  vss cap_cmim w=18.3u l=18.3u
-* string: xm7r at the cascodes' density, the resistor sets the pair's drain-source voltage
+* string: xm7r at half the cascodes' density, the resistor sets the pair's drain-source voltage
 xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xm7r vcn  vcn   nr  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2u/2u copies iref into the resistor alone, so its drop does not move with range

@@ -198,7 +198,7 @@ v(b) - v(f) with the signal at fb. A scratch run against device probes at tt agr
 doublet near gmC/CC (about 6 MHz), whose residue is about the relative mismatch, and even
 a 25 % residue decays to 0.1 % of the step in about 0.15 us, against 6 us allowed.
 
-The gain-bandwidth is gm1/(CC1 + CC2), about 3.9 pF in all. In the CI run it is 0.651 MHz
+The gain-bandwidth is gm1/(CC1 + CC2), about 3.7 pF in all. In the CI run it is 0.651 MHz
 at the worst corner in fast speed (ss_hot) and 0.310 MHz at low power. The spread between
 corners (0.65 to 1.41 MHz) comes mostly from iref, which follows T/R.
 
@@ -229,8 +229,8 @@ vcn bypass and out-to-V1) sit right of the NMOS rows, which stretches the wells 
 to the core's full width. That area could be recovered by placing them beside the CC
 array.
 
-The kit's deck finds no error (about 590 rules, density and antenna not run) and LVS
-matches 40 devices. LU.b is also measured by ``layout/lub.py`` as the largest distance from
+The kit's deck finds no error (its density and antenna rules are not run by signoff) and
+LVS matches 42 devices. LU.b is also measured by ``layout/lub.py`` as the largest distance from
 any part of an N+ area in the P-well to a tie: 8.78 um. signoff's command benches must read
 the simulated netlist, so that measurement runs in ``make lub`` and the row is listed as a
 ``tool:`` item. The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are judged by
@@ -301,14 +301,15 @@ Design failures met in this version
   moderate-inversion 4u/8u pair (above).
 - A single-finger PMOS wider than about 20 um has a threshold about 0.1 V higher than the
   same width in fingers of 16 um or less, in the kit's model (a 30u/1u diode at 6 uA had
-  Vsg 0.49 V, four 7.5u fingers 0.39 V). The mirror drawn as one finger squeezed the stack.
+  Vsg 0.49 V, four 7.5u fingers 0.39 V, in a scratch ngspice run at tt). The mirror drawn as one finger squeezed the stack.
   Every PMOS now uses fingers of 6 um or less.
 - A vcp branch of resistor plus a diode at the cascodes' density grew too fast with
-  temperature: margins at ff were 90 mV larger than at ss. A shorter resistor with a denser
+  temperature: margins at ff were 90 mV larger than at ss (headroom bench on the extracted
+  core, before the fix). A shorter resistor with a denser
   4u/2u diode, whose Vsg falls with temperature, evened the corners.
 - On the extracted core the cascode gate vcn picked up 56 fF of coupling, and the loop
   rang near 8 MHz at 200 pF, ss_cold, low power (gain margin 11.6 dB against 22.7 dB on
-  the schematic). A 0.5 pF cap_cmim from vcn to vss holds the cascode gates still.
+  the schematic, stab bench at that corner before the fix). A 0.5 pF cap_cmim from vcn to vss holds the cascode gates still.
 - The output stage's local loop rang at 200 pF in low-power speed (above), fixed with the
   out-to-V1 capacitor.
 - The headroom replicas are drawn from the schematic's one-finger pair device, while the
