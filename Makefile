@@ -3,7 +3,7 @@ CONFIG := signoff/refbuf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: typical test pytest layout lub signoff stab-corners crossings clean
+.PHONY: typical test pytest layout lub signoff stab-corners crossings model-records clean
 
 typical: layout
 	signoff sim $(CONFIG) track --corner tt --samples 0
@@ -42,6 +42,11 @@ crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 >> build/crossings.txt 2>&1 || status=1; \
 	done; cat build/crossings.txt; exit $$status
+
+# margins over 100 pF to 5 nF and settling against step size, through the model at every corner
+model-records: layout
+	signoff sim $(CONFIG) model
+	$(PYTHON) model/records.py build/signoff/refbuf.sim.model/spec/model --out build/records | tee build/records.txt
 
 # longer sweep, outside CI
 stab-corners:

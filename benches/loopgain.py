@@ -23,7 +23,12 @@ def between(values, index, fraction):
 
 def margins(path):
     frequency, real, imag = waveform.read_columns(path, 3)
-    loop = real + 1j * imag
+    return margins_of(frequency, real + 1j * imag, path)
+
+
+def margins_of(frequency, loop, path="T"):
+    """a0, unity-gain frequency, phase and gain margin of the loop gain T(f), with notes."""
+    real = np.real(loop)
     if np.any(loop == 0):
         raise MeasureError(f"{path}: T is exactly zero at some frequency")
     if real[0] <= 0:

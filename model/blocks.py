@@ -1,0 +1,257 @@
+"""Block simulations that give the model its parameters, at the corner that signoff sets."""
+
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
+from waveform import MeasureError, spice_number  # noqa: E402
+
+# model nodes of amp_core, and the frequencies the admittances are read at
+NODES = ["e", "f", "v1", "v2", "out"]
+DRIVES = ["fb"] + NODES
+LOW, CAP, HIGH = 1e3, 1e5, 2e6
+
+
+class BlockError(Exception):
+    pass
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in folder; any ngspice error fails the block."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{path}: ngspice did not finish in 30 minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    trouble = [line for line in (done.stdout + done.stderr).splitlines()
+               if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", line, re.I)]
+    if done.returncode != 0 or trouble:
+        raise BlockError(f"{path}: ngspice failed (exit {done.returncode}): "
+                         f"{trouble[0] if trouble else 'see ' + log.name}")
+    return done.stdout
+
+
+def deck_head(title, header, netlist, speed):
+    return "\n".join([
+        f"refbuf model: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'refbuf.spice'}",
+        f".param speed={speed}",
+        "vdd vdd 0 {vdd}",
+        "vrs rgs 0 {speed*vdd}",
+        "rrg rgs range 10k",
+        "",
+    ])
+
+
+# Coupling capacitors from the netlist
+
+def netlist_capacitors(netlist, cell="amp_core"):
+    """cap_cmim sizes and summed wire capacitance between each pair of nets of the cell."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {netlist}: {error.strerror}") from None
+
+    inside, found = False, False
+    cmim = defaultdict(list)
+    wire = defaultdict(float)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            found = found or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0][0] in "xX" and "cap_cmim" in words:
+            nets = frozenset(words[1:3])
+            size = {key: spice_number(value) for key, value in
+                    (word.split("=") for word in words if "=" in word)}
+            cmim[nets].append((size["w"], size["l"]))
+        elif words[0][0] in "cC":
+            try:
+                wire[frozenset(words[1:3])] += spice_number(words[3])
+            except (IndexError, ValueError):
+                raise BlockError(f"{netlist}: cannot read the capacitor line {line!r}") from None
+    if not found:
+        raise BlockError(f"{netlist}: no subcircuit {cell}")
+    return cmim, wire
+
+
+def cmim_values(sizes, header, folder):
+    """Capacitance of each cap_cmim size at this corner, from an AC run of the kit's device."""
+    sizes = sorted(set(sizes))
+    lines = [f"refbuf model: cap_cmim units", f".include {header}", "vac drive 0 dc 0 ac 1"]
+    for index, (w, l) in enumerate(sizes):
+        lines.append(f"vm{index} drive p{index} dc 0")
+        lines.append(f"xc{index} p{index} 0 cap_cmim w={w:.4g} l={l:.4g}")
+    names = " ".join(f"i(vm{index})" for index in range(len(sizes)))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac lin 3 1meg 2meg",
+              f"wrdata cmim.dat {names}", ".endc", ".end", ""]
+    run_ngspice("\n".join(lines), folder, "cmim")
+    table = waveform.read_columns(Path(folder) / "cmim.dat", 1 + 2 * len(sizes))
+    frequency = table[0][0]
+    return {size: table[2 + 2 * index][0] / (2 * np.pi * frequency) for index, size in enumerate(sizes)}
+
+
+def coupling(cmim, wire, values, a, b):
+    nets = frozenset((a, b))
+    return sum(values[size] for size in cmim.get(nets, [])) + wire.get(nets, 0.0)
+
+
+# Admittances of the model nodes
+
+def admittance_deck(header, netlist, speed, vin):
+    """One buffer for each driven node, the other model nodes held at AC ground through ammeters."""
+    lines = [deck_head(f"admittances at inp {vin} V", header, netlist, speed),
+             f"vin ins 0 {vin}"]
+    saves = []
+    for drive in DRIVES:
+        k = f"_{drive}"
+        net = {"fb": f"fb{k}", "out": f"out{k}"}
+        net.update({node: f"x{k}.xcore.{node}" for node in NODES if node != "out"})
+        lines += [f"rin{k} ins inp{k} 1k",
+                  f"x{k} vdd 0 inp{k} fb{k} out{k} range refbuf",
+                  f"* the inductor closes the loop at DC only",
+                  f"l{k} out{k} fb{k} 1g"]
+        if drive != "fb":
+            lines.append(f"cfb{k} fb{k} 0 1")
+        columns = []
+        for node in DRIVES:
+            if node == drive:
+                lines += [f"cd{k} {net[node]} d{k} 1", f"vd{k} d{k} 0 dc 0 ac 1"]
+                columns.append(f"i(vd{k})")
+            elif node != "fb":
+                lines += [f"cg{k}_{node} {net[node]} g{k}_{node} 1", f"va{k}_{node} g{k}_{node} 0 dc 0"]
+                columns.append(f"i(va{k}_{node})")
+        saves.append((drive, columns))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac dec 10 1k 10meg"]
+    for drive, columns in saves:
+        lines.append(f"wrdata y_{drive}.dat {' '.join(columns)}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def admittances(folder):
+    """Y[node][drive](f) = -(current into the node's AC ground or driver), complex."""
+    y = {node: {} for node in DRIVES}
+    frequency = None
+    frequency = None
+    for drive in DRIVES:
+        rows = DRIVES if drive == "fb" else NODES
+        table = waveform.read_columns(Path(folder) / f"y_{drive}.dat", 1 + 2 * len(rows))
+        if frequency is None:
+            frequency = table[0]
+        elif not np.allclose(frequency, table[0]):
+            raise BlockError(f"y_{drive}.dat: its frequencies differ from the other files")
+        for index, node in enumerate(rows):
+            y[node][drive] = -(table[1 + 2 * index] + 1j * table[2 + 2 * index])
+    return frequency, y
+
+
+def at(frequency, values, point):
+    index = int(np.argmin(np.abs(np.log(frequency / point))))
+    if abs(frequency[index] / point - 1) > 0.01:
+        raise BlockError(f"the sweep has no point at {point:g} Hz")
+    return frequency[index], values[index]
+
+
+def lag_pole(frequency, values):
+    """Pole (Hz) of a one-pole lag K / (1 + j f / fp), from its phase at HIGH against LOW."""
+    _, low = at(frequency, values, LOW)
+    high_f, high = at(frequency, values, HIGH)
+    ratio = high / low
+    x = -ratio.imag / ratio.real
+    if not x > 0:
+        raise BlockError(f"the lag shows no phase delay at {high_f:g} Hz (ratio {ratio:.4g})")
+    return high_f / x
+
+
+def stage_parameters(frequency, y, cc1, cc2, cm):
+    def real(node, drive):
+        return at(frequency, y[node][drive], LOW)[1].real
+
+    def cap(node):
+        f, value = at(frequency, y[node][node], CAP)
+        return value.imag / (2 * np.pi * f)
+
+    p = {}
+    p["gm1"] = -2 * real("f", "fb")
+    p["mirror"] = real("e", "fb") / real("f", "fb")
+    p["f_mirror"] = lag_pole(frequency, y["e"]["fb"])
+    p["gmc1"] = -real("v1", "e")
+    p["gmc2"] = -real("v1", "f")
+    p["g_e"] = real("e", "e") - p["gmc1"]
+    p["g_f"] = real("f", "f") - p["gmc2"]
+    p["gds_c1"] = -real("e", "v1")
+    p["gds_c2"] = -real("f", "v1")
+    p["g_1"] = real("v1", "v1")
+    p["gm2"] = -real("v2", "v1")
+    p["f_stage2"] = lag_pole(frequency, y["v2"]["v1"])
+    p["g_2"] = real("v2", "v2")
+    p["gmf"] = real("out", "v1")
+    p["gml"] = real("out", "v2")
+    p["g_out"] = real("out", "out")
+    p["cc1"], p["cc2"], p["cm"] = cc1, cc2, cm
+    p["c_e"] = cap("e") - cc1
+    p["c_f"] = cap("f") - cc2
+    p["c_1"] = cap("v1") - cm
+    p["c_2"] = cap("v2")
+    p["c_out"] = cap("out") - cc1 - cc2 - cm
+
+    signs = {name: p[name] for name in ["gm1", "gmc1", "gmc2", "gm2", "gmf", "gml", "g_1", "g_2", "g_out",
+                                        "c_1", "c_2", "c_out", "cc1", "cc2", "cm"]}
+    signs["c_e + cc1"] = p["c_e"] + cc1
+    signs["c_f + cc2"] = p["c_f"] + cc2
+    wrong = [f"{name} = {value:.4g}" for name, value in signs.items() if not value > 0]
+    if wrong:
+        raise BlockError(f"parameters not above zero: {', '.join(wrong)}")
+    return p
+
+
+# Output current while slewing
+
+def slew_deck(header, netlist, speed, middle, ends):
+    """out and fb held at the step's middle, inp at each end of the step."""
+    lines = [deck_head(f"output current with out held at {middle} V", header, netlist, speed)]
+    for index, end in enumerate(ends):
+        lines += [f"vin{index} ins{index} 0 {end}",
+                  f"rin{index} ins{index} inp{index} 1k",
+                  f"x{index} vdd 0 inp{index} fb{index} out{index} range refbuf",
+                  f"rs{index} out{index} fb{index} 0.2",
+                  f"vo{index} out{index} 0 {middle}"]
+    lines += [".control", "op"]
+    lines += [f"print i(vo{index})" for index in range(len(ends))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def slew_currents(text, count):
+    """Currents printed by the slew deck, into the holding source, in deck order."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*i\(vo(\d+)\)\s*=\s*(\S+)\s*", line)
+        if match:
+            found[int(match[1])] = float(match[2])
+    if sorted(found) != list(range(count)):
+        raise BlockError(f"the slew run printed {len(found)} of {count} currents")
+    return [found[index] for index in range(count)]
+
