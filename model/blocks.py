@@ -143,6 +143,17 @@ def admittance_deck(header, netlist, speed, vin):
                 lines += [f"cg{k}_{node} {net[node]} g{k}_{node} 1", f"va{k}_{node} g{k}_{node} 0 dc 0"]
                 columns.append(f"i(va{k}_{node})")
         saves.append((drive, columns))
+    # inp driven, every model node held: the replica carries inp to the cascode gates at vcn
+    lines += ["rin_inp ins inp_inp 1k",
+              "x_inp vdd 0 inp_inp fb_inp out_inp range refbuf",
+              "l_inp out_inp fb_inp 1g",
+              "cfb_inp fb_inp 0 1",
+              "cd_inp inp_inp d_inp 1",
+              "vd_inp d_inp 0 dc 0 ac 1"]
+    for node in NODES:
+        net = "out_inp" if node == "out" else f"x_inp.xcore.{node}"
+        lines.append(f"cg_inp_{node} {net} 0 1")
+    saves.append(("inp", ["v(x_inp.xcore.vcn)"]))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac dec 10 1k 10meg"]
     for drive, columns in saves:
         lines.append(f"wrdata y_{drive}.dat {' '.join(columns)}")
@@ -154,17 +165,17 @@ def admittances(folder):
     """Y[node][drive](f) = -(current into the node's AC ground or driver), complex."""
     y = {node: {} for node in DRIVES}
     frequency = None
-    frequency = None
+    table = waveform.read_columns(Path(folder) / "y_inp.dat", 3)
+    frequency = table[0]
+    vcn = table[1] + 1j * table[2]
     for drive in DRIVES:
         rows = DRIVES if drive == "fb" else NODES
         table = waveform.read_columns(Path(folder) / f"y_{drive}.dat", 1 + 2 * len(rows))
-        if frequency is None:
-            frequency = table[0]
-        elif not np.allclose(frequency, table[0]):
+        if not np.allclose(frequency, table[0]):
             raise BlockError(f"y_{drive}.dat: its frequencies differ from the other files")
         for index, node in enumerate(rows):
             y[node][drive] = -(table[1 + 2 * index] + 1j * table[2 + 2 * index])
-    return frequency, y
+    return frequency, y, vcn
 
 
 def at(frequency, values, point):
@@ -185,16 +196,30 @@ def lag_pole(frequency, values):
     return high_f / x
 
 
-def stage_parameters(frequency, y, cc1, cc2, cm):
+def second_order(frequency, values):
+    """Natural frequency (Hz) and Q of a lag K / (1 - (f / f0)^2 + j f / (Q f0)), from HIGH against LOW."""
+    _, low = at(frequency, values, LOW)
+    high_f, high = at(frequency, values, HIGH)
+    inverse = low / high
+    squared = 1 - inverse.real
+    if not (squared > 0 and inverse.imag > 0):
+        raise BlockError(f"the lag at {high_f:g} Hz is not second order (ratio {1 / inverse:.4g})")
+    ratio = np.sqrt(squared)
+    return high_f / ratio, ratio / inverse.imag
+
+
+def stage_parameters(frequency, y, vcn, cc1, cc2, cm):
     def real(node, drive):
         return at(frequency, y[node][drive], LOW)[1].real
 
-    def cap(node):
-        f, value = at(frequency, y[node][node], CAP)
+    def cap(node, drive=None):
+        f, value = at(frequency, y[node][drive or node], CAP)
         return value.imag / (2 * np.pi * f)
 
     p = {}
     p["gm1"] = -2 * real("f", "fb")
+    p["vcn_gain"] = at(frequency, vcn, LOW)[1].real
+    p["f_vcn"], p["q_vcn"] = second_order(frequency, vcn)
     p["mirror"] = real("e", "fb") / real("f", "fb")
     p["f_mirror"] = lag_pole(frequency, y["e"]["fb"])
     p["gmc1"] = -real("v1", "e")
@@ -211,47 +236,110 @@ def stage_parameters(frequency, y, cc1, cc2, cm):
     p["gml"] = real("out", "v2")
     p["g_out"] = real("out", "out")
     p["cc1"], p["cc2"], p["cm"] = cc1, cc2, cm
-    p["c_e"] = cap("e") - cc1
-    p["c_f"] = cap("f") - cc2
+    p["c_e1"] = -cap("e", "v1")
+    p["c_f1"] = -cap("f", "v1")
+    p["c_e"] = cap("e") - cc1 - p["c_e1"]
+    p["c_f"] = cap("f") - cc2 - p["c_f1"]
     p["c_1"] = cap("v1") - cm
     p["c_2"] = cap("v2")
     p["c_out"] = cap("out") - cc1 - cc2 - cm
 
     signs = {name: p[name] for name in ["gm1", "gmc1", "gmc2", "gm2", "gmf", "gml", "g_1", "g_2", "g_out",
-                                        "c_1", "c_2", "c_out", "cc1", "cc2", "cm"]}
-    signs["c_e + cc1"] = p["c_e"] + cc1
-    signs["c_f + cc2"] = p["c_f"] + cc2
+                                        "c_1", "c_2", "c_out", "cc1", "cc2", "cm", "c_e1", "c_f1"]}
+    signs["c_e + cc1 + c_e1"] = p["c_e"] + cc1 + p["c_e1"]
+    signs["c_f + cc2 + c_f1"] = p["c_f"] + cc2 + p["c_f1"]
     wrong = [f"{name} = {value:.4g}" for name, value in signs.items() if not value > 0]
     if wrong:
         raise BlockError(f"parameters not above zero: {', '.join(wrong)}")
     return p
 
 
-# Output current while slewing
+# Large-signal curves
 
-def slew_deck(header, netlist, speed, middle, ends):
-    """out and fb held at the step's middle, inp at each end of the step."""
-    lines = [deck_head(f"output current with out held at {middle} V", header, netlist, speed)]
-    for index, end in enumerate(ends):
-        lines += [f"vin{index} ins{index} 0 {end}",
-                  f"rin{index} ins{index} inp{index} 1k",
-                  f"x{index} vdd 0 inp{index} fb{index} out{index} range refbuf",
-                  f"rs{index} out{index} fb{index} 0.2",
-                  f"vo{index} out{index} 0 {middle}"]
-    lines += [".control", "op"]
-    lines += [f"print i(vo{index})" for index in range(len(ends))]
-    lines += [".endc", ".end", ""]
+def supply(header):
+    """vdd of the corner, from the header's .param line."""
+    for line in Path(header).read_text().splitlines():
+        match = re.fullmatch(r"\s*\.param\s+vdd\s*=\s*(\S+)\s*", line, re.I)
+        if match:
+            return spice_number(match[1])
+    raise BlockError(f"{header}: no .param vdd line")
+
+
+def curves_deck(header, netlist, speed, vin, vdd, span=0.25, step=2.5e-3):
+    """Stage 1's current into V1 held at its operating point against inp, and the output
+    stage's current into out held at vin against V1."""
+    lines = [deck_head(f"large-signal curves at inp {vin} V", header, netlist, speed),
+             f"vin ins 0 {vin}",
+             "* closed loop, for the operating point of V1",
+             "rin_op ins inp_op 1k",
+             "x_op vdd 0 inp_op fb_op out_op range refbuf",
+             "rs_op out_op fb_op 0.4",
+             "* stage 1 with V1 and out held",
+             f"vp_s ps 0 {vin}",
+             "rp_s ps inp_s 1k",
+             "rf_s ins fb_s 1k",
+             "x_s vdd 0 inp_s fb_s out_s range refbuf",
+             f"vo_s out_s 0 {vin}",
+             "vh_s x_s.xcore.v1 0 0.6",
+             "* output stage with V1 and out held",
+             "rp_o ins inp_o 1k",
+             "rf_o ins fb_o 1k",
+             "x_o vdd 0 inp_o fb_o out_o range refbuf",
+             f"vo_o out_o 0 {vin}",
+             "vh_o x_o.xcore.v1 0 0.6",
+             "* inp 0.1 V below and above fb, out held: V1 at the ends of its swing",
+             f"vp_hi ps_hi 0 {vin - 0.1:.6g}",
+             "rp_hi ps_hi inp_hi 1k",
+             "rf_hi ins fb_hi 1k",
+             "x_hi vdd 0 inp_hi fb_hi out_hi range refbuf",
+             f"vo_hi out_hi 0 {vin}",
+             f"vp_lo ps_lo 0 {vin + 0.1:.6g}",
+             "rp_lo ps_lo inp_lo 1k",
+             "rf_lo ins fb_lo 1k",
+             "x_lo vdd 0 inp_lo fb_lo out_lo range refbuf",
+             f"vo_lo out_lo 0 {vin}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "op",
+             "let v1op = v(x_op.xcore.v1)",
+             "let fbop = v(fb_op)",
+             "let v1max = v(x_hi.xcore.v1)",
+             "let v1min = v(x_lo.xcore.v1)",
+             "echo \"v1op = $&v1op\"",
+             "echo \"fbop = $&fbop\"",
+             "echo \"v1max = $&v1max\"",
+             "echo \"v1min = $&v1min\"",
+             "alter vh_s dc = v1op",
+             "alter vh_o dc = v1op",
+             f"dc vp_s {vin - span:.6g} {vin + span:.6g} {step:.6g}",
+             "wrdata stage1.dat i(vh_s)",
+             f"dc vh_o 0.1 {vdd - 0.01:.6g} {step:.6g}",
+             "wrdata output.dat i(vo_o)",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def slew_currents(text, count):
-    """Currents printed by the slew deck, into the holding source, in deck order."""
+def operating_point(text):
+    """V1 and fb of the closed loop and the ends of V1's swing, as echoed by the curves deck."""
+    names = ["v1op", "fbop", "v1max", "v1min"]
     found = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"\s*i\(vo(\d+)\)\s*=\s*(\S+)\s*", line)
-        if match:
-            found[int(match[1])] = float(match[2])
-    if sorted(found) != list(range(count)):
-        raise BlockError(f"the slew run printed {len(found)} of {count} currents")
-    return [found[index] for index in range(count)]
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match[1] in names:
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"the curves run did not echo {', '.join(missing)}")
+    return [found[name] for name in names]
 
+
+def curves(folder, text, vin):
+    """Large-signal parameters: stage 1 against fb - inp, and the output against V1."""
+    v1op, fbop, v1max, v1min = operating_point(text)
+    swept, held = waveform.read_columns(Path(folder) / "stage1.dat", 2)
+    stage1_v = vin - swept[::-1]
+    stage1_i = held[::-1]
+    v1, pushed = waveform.read_columns(Path(folder) / "output.dat", 2)
+    # i(vo_o) is the current that the buffer pushes into the holding source
+    return {"v1_op": v1op, "fb_op": fbop - vin, "v1_min": v1min, "v1_max": v1max,
+            "stage1_v": list(stage1_v), "stage1_i": list(stage1_i),
+            "output_v": list(v1), "output_i": list(pushed)}

@@ -30,7 +30,7 @@ def load_sweep(points, loads=LOADS):
     frequency = model.sweep(1.0, 1e9)
     rows = []
     for load in loads:
-        figures = [model.margins(frequency, model.loop_gain(p, load, frequency)) for p in points.values()]
+        figures = [model.margins(frequency, model.loop_gain(p, load, frequency)) for p, _ in points.values()]
         rows.append((load, min(f[0] for f in figures), min(f[1] for f in figures), min(f[2] for f in figures)))
     return rows
 
@@ -39,8 +39,8 @@ def step_sweep(points, cload=1e-9, steps=STEPS):
     """Settling time of rising steps (at the upper operating point) and falling ones (at the lower)."""
     names = sorted(points)
     rising, falling = points[names[-1]], points[names[0]]
-    return [(step, model.step_settling(rising, cload, step, rising=True),
-             model.step_settling(falling, cload, step, rising=False)) for step in steps]
+    return [(step, model.large_signal_settling(*rising, cload, step, rising=True)[2],
+             model.large_signal_settling(*falling, cload, step, rising=False)[2]) for step in steps]
 
 
 def crossing_load(rows, column, level):

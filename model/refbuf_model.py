@@ -27,6 +27,9 @@ class Params:
     f_mirror: float   # mirror pole
     gmc1: float       # PMOS cascode xm6, source e
     gmc2: float       # NMOS cascode xm8, source f
+    vcn_gain: float   # the replica's gain from inp to the cascode gates at vcn
+    f_vcn: float      # natural frequency of its second-order lag
+    q_vcn: float      # and its quality factor
     g_e: float        # e to ground besides gmc1
     g_f: float        # f to ground besides gmc2
     gds_c1: float     # drain conductance of xm6, V1 to e
@@ -48,6 +51,10 @@ class Params:
     cc2: float        # out to f
     cm: float         # out to V1
 
+    # capacitances from V1 into e and f, through the cascodes, from the transfer admittances
+    c_e1: float
+    c_f1: float
+
     # capacitances to ground, from the self-admittance less the capacitances above. The
     # cascode gates are not held still at every frequency, so c_e and c_f may be below zero.
     c_e: float
@@ -55,10 +62,6 @@ class Params:
     c_1: float
     c_2: float
     c_out: float
-
-    # output currents while slewing
-    i_source: float
-    i_sink: float
 
     @classmethod
     def from_dict(cls, values, source="parameters"):
@@ -76,8 +79,50 @@ class Params:
         return cls(**{name: float(values[name]) for name in names})
 
 
+@dataclass
+class Curves:
+    """Large-signal curves at one operating point, measured around it."""
+
+    fb_op: float      # fb - inp of the closed loop (the offset), V
+    v1_op: float      # V1 of the closed loop, V
+    v1_min: float     # V1 with inp 0.1 V above fb, V
+    v1_max: float     # and 0.1 V below
+    stage1_v: np.ndarray   # fb - inp, V
+    stage1_i: np.ndarray   # stage 1's current into V1 held at v1_op, A
+    output_v: np.ndarray   # V1, V
+    output_i: np.ndarray   # the output stage's current into out held at inp, A
+
+    @classmethod
+    def from_dict(cls, values, source="curves"):
+        names = [field.name for field in fields(cls)]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ModelError(f"{source}: missing {', '.join(missing)}")
+        table = {}
+        for name in names:
+            try:
+                value = np.asarray(values[name], dtype=float)
+            except (TypeError, ValueError):
+                raise ModelError(f"{source}: {name} is not numeric") from None
+            if not np.all(np.isfinite(value)):
+                raise ModelError(f"{source}: {name} is not finite")
+            table[name] = float(value) if value.ndim == 0 else value
+        for axis, current in (("stage1_v", "stage1_i"), ("output_v", "output_i")):
+            if table[axis].ndim != 1 or table[axis].shape != table[current].shape or len(table[axis]) < 3:
+                raise ModelError(f"{source}: {axis} and {current} must be lists of one length, three or more")
+            if np.any(np.diff(table[axis]) <= 0):
+                raise ModelError(f"{source}: {axis} does not increase")
+        if not table["stage1_v"][0] < table["fb_op"] < table["stage1_v"][-1]:
+            raise ModelError(f"{source}: fb_op lies outside the stage-1 curve")
+        if not table["output_v"][0] < table["v1_op"] < table["output_v"][-1]:
+            raise ModelError(f"{source}: v1_op lies outside the output curve")
+        if not table["v1_min"] < table["v1_op"] < table["v1_max"]:
+            raise ModelError(f"{source}: v1_op lies outside V1's swing")
+        return cls(**table)
+
+
 def load_params(path):
-    """Every operating point in a parameter file, by name (for example 'vin_0.55')."""
+    """Every operating point in a parameter file by name (for example 'vin_0.55'), as (Params, Curves)."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -88,12 +133,13 @@ def load_params(path):
         raise ModelError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(table, dict) or not table:
         raise ModelError(f"{path}: expected a table of operating points")
-    return {name: Params.from_dict(values, f"{path} [{name}]") if isinstance(values, dict)
-            else _not_a_table(path, name) for name, values in table.items()}
-
-
-def _not_a_table(path, name):
-    raise ModelError(f"{path} [{name}]: expected a table of parameters")
+    points = {}
+    for name, values in table.items():
+        if not isinstance(values, dict) or sorted(values) != ["curves", "params"]:
+            raise ModelError(f"{path} [{name}]: expected the keys params and curves")
+        points[name] = (Params.from_dict(values["params"], f"{path} [{name}] params"),
+                        Curves.from_dict(values["curves"], f"{path} [{name}] curves"))
+    return points
 
 
 # Nodal equations
@@ -149,6 +195,10 @@ def matrices(p, cload):
     couple(OUT, F, p.cc2)
     couple(OUT, V1, p.cm)
 
+    # V1 reaches e and f through each cascode's own capacitances, and not back
+    c[E, V1] -= p.c_e1
+    c[F, V1] -= p.c_f1
+
     # the two lags, (1 + s / 2 pi fp) m = vfb and (1 + s / 2 pi fp) w = V1
     g[M, M] = 1.0
     c[M, M] = 1 / (2 * np.pi * p.f_mirror)
@@ -185,62 +235,138 @@ def margins(frequency, loop):
     return figures["ugf_mhz"] * 1e6, figures["pm_deg"], figures["gm_db"]
 
 
-# Closed-loop step and settling
+# Large signal
+#
+# The nodal equations without V2, whose pole lies far above the loop's: the stage-1 current
+# follows its measured curve against fb - inp, and the output stage's current its measured
+# curve against V1, which holds the source and sink limits. The cascode gates at vcn follow
+# inp through the replica, so a step at inp reaches V1 through xm8 ahead of the loop. b
+# follows vcn as f does, and its drain current reaches e through the mirror, so that the two
+# cancel at V1. State z = (e, f, V1, out, m, vcn, u), each a deviation from the operating
+# point, u the rate of vcn over its natural frequency, integrated by the trapezoidal rule.
 
-def closed_loop(p, cload):
-    """Matrices of the loop closed with fb = out, driven at inp (the pair's other side)."""
-    g, c, b = matrices(p, cload)
-    # fb = out moves the pair as -B out, and inp drives it with the opposite sign
-    g = g - np.outer(b, np.eye(7)[OUT])
-    return g, c, -b
-
-
-def unit_step(p, cload, time):
-    """out(t) for a unit step at inp, from the closed loop's eigenvalues."""
-    g, c, b = closed_loop(p, cload)
-    a = -np.linalg.solve(c, g)
-    final = np.linalg.solve(g, b)
-    values, vectors = np.linalg.eig(a)
-    if np.any(values.real >= 0):
-        raise ModelError("the closed loop has a pole in the right half plane")
-    start = np.linalg.solve(vectors, -final)
-    response = final[OUT] + (vectors[OUT] * start) @ np.exp(np.outer(values, time))
-    return np.real(response) / final[OUT]
+KEPT = [E, F, V1, OUT, M]
+CLAMP = 1e-3
+LE, LF, L1, LOUT, LM, LN, LU = range(7)
 
 
-def settling_time(time, response, step, slew_rate, tolerance=1e-3):
-    """Time to settle within tolerance * step: a slewing ramp, then the linear unit response.
+class LargeSignal:
+    def __init__(self, p, curves, cload):
+        self.p, self.curves = p, curves
+        small_g, small_c, _ = matrices(p, cload)
+        g = np.zeros((7, 7))
+        c = np.zeros((7, 7))
+        g[:5, :5] = small_g[np.ix_(KEPT, KEPT)]
+        c[:5, :5] = small_c[np.ix_(KEPT, KEPT)]
+        g[LOUT, L1] = 0.0
 
-    The ramp at slew_rate (V/s) meets the linear response of size A where the response's
-    slope is largest, with A times that slope equal to slew_rate. A step small enough never to
-    need that slope settles linearly.
-    """
-    if step <= 0 or slew_rate <= 0:
-        raise ModelError("step and slew rate must be above zero")
-    slope = np.gradient(response, time)
-    steepest = int(np.argmax(slope))
-    linear = min(step, slew_rate / slope[steepest])
+        # the replica's path, and b's current through the mirror
+        g[LF, LN] = -p.gmc2
+        g[L1, LN] = p.gmc2
+        g[LE, LN] = -p.mirror * p.g_f
+
+        # vcn'' / w0^2 + vcn' / (Q w0) + vcn = k inp, as vcn' = w0 u and u' / w0 = k inp - vcn - u / Q
+        w0 = 2 * np.pi * p.f_vcn
+        c[LN, LN] = 1 / w0
+        g[LN, LU] = -1.0
+        c[LU, LU] = 1 / w0
+        g[LU, LN] = 1.0
+        g[LU, LU] = 1 / p.q_vcn
+        self.g, self.c = g, c
+
+        # stage 1 runs out of headroom at the ends of V1's swing
+        self.swing = (curves.v1_min - curves.v1_op, curves.v1_max - curves.v1_op)
+
+        # the stage-1 curve scaled to the pair's small-signal drive, a voltage near fb - inp
+        v, i = curves.stage1_v, curves.stage1_i
+        self.slope1 = float(np.interp(curves.fb_op, v[1:-1], ((i[2:] - i[:-2]) / (v[2:] - v[:-2]))))
+        if not self.slope1 > 0:
+            raise ModelError("the stage-1 curve does not rise through the operating point")
+        self.i1_op = float(np.interp(curves.fb_op, v, i))
+        self.iout_op = float(np.interp(curves.v1_op, curves.output_v, curves.output_i))
+
+    def drive(self, vfb):
+        """Stage-1 drive against the deviation of fb - inp, and its slope."""
+        v, i = self.curves.stage1_v, self.curves.stage1_i
+        x = self.curves.fb_op + vfb
+        if not v[0] <= x <= v[-1]:
+            raise ModelError(f"fb - inp = {x:.4g} V leaves the stage-1 curve")
+        value = (np.interp(x, v, i) - self.i1_op) / self.slope1
+        k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
+        return value, (i[k + 1] - i[k]) / (v[k + 1] - v[k]) / self.slope1
+
+    def pushed(self, v1):
+        """Output-stage current into out against the deviation of V1, and its slope."""
+        v, i = self.curves.output_v, self.curves.output_i
+        x = self.curves.v1_op + v1
+        if not v[0] - 0.1 <= x <= v[-1] + 0.1:
+            raise ModelError(f"V1 = {x:.4g} V lies more than 0.1 V outside the output curve")
+        # the curve is flat at its ends, where the output device is off or V1 at a rail
+        x = min(max(x, v[0]), v[-1])
+        k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
+        return np.interp(x, v, i) - self.iout_op, (i[k + 1] - i[k]) / (v[k + 1] - v[k])
+
+    def current(self, z, inp):
+        """Current leaving each node through the conductances and the two curves, and its Jacobian."""
+        drive, drive_slope = self.drive(z[LOUT] - inp)
+        pushed, pushed_slope = self.pushed(z[L1])
+        f = self.g @ z
+        f[LF] -= self.p.gm1 / 2 * drive
+        f[LM] -= drive
+        f[LOUT] -= pushed
+        f[LU] -= self.p.vcn_gain * inp
+        jacobian = self.g.copy()
+        jacobian[LF, LOUT] -= self.p.gm1 / 2 * drive_slope
+        jacobian[LM, LOUT] -= drive_slope
+        jacobian[LOUT, L1] -= pushed_slope
+        beyond = z[L1] - min(max(z[L1], self.swing[0]), self.swing[1])
+        if beyond:
+            f[L1] += CLAMP * beyond
+            jacobian[L1, L1] += CLAMP
+        return f, jacobian
+
+    def settle_dc(self, inp, start):
+        z = np.array(start, dtype=float)
+        for _ in range(100):
+            f, jacobian = self.current(z, inp)
+            change = np.linalg.solve(jacobian, -f)
+            z += change
+            if np.max(np.abs(change)) < 1e-12:
+                return z
+        raise ModelError("the large-signal operating point does not converge")
+
+    def step(self, size, edge, span, dt):
+        """out (deviation) after inp moves by size from -size to 0 within edge seconds."""
+        steps = int(round(span / dt))
+        time = np.arange(steps + 1) * dt
+        inp = -size + size * np.clip(time / edge, 0, 1)
+        z = self.settle_dc(inp[0], [0, 0, 0, -size, 0, -size, 0])
+        out = np.empty(steps + 1)
+        out[0] = z[LOUT]
+        f_old, _ = self.current(z, inp[0])
+        for n in range(1, steps + 1):
+            previous = z.copy()
+            for _ in range(50):
+                f, jacobian = self.current(z, inp[n])
+                residual = self.c @ (z - previous) / dt + (f + f_old) / 2
+                change = np.linalg.solve(self.c / dt + jacobian / 2, -residual)
+                z += change
+                if np.max(np.abs(change)) < 1e-10:
+                    break
+            else:
+                raise ModelError(f"the large-signal step does not converge at {time[n]:.4g} s")
+            f_old, _ = self.current(z, inp[n])
+            out[n] = z[LOUT]
+        return time, out
+
+
+def large_signal_settling(p, curves, cload, step, rising=True, edge=10e-9, span=10e-6, dt=2e-9, tolerance=1e-3):
+    """Settling time of a step of step volts in the large-signal model: (time, out, settling time)."""
+    size = step if rising else -step
+    time, out = LargeSignal(p, curves, cload).step(size, edge, span, dt)
     band = tolerance * step
-
-    outside = np.flatnonzero(linear * np.abs(1 - response) > band)
-    if outside.size and outside[-1] + 1 >= len(time):
-        raise ModelError("the response does not settle within its record")
-    if linear >= step:
-        return time[outside[-1] + 1] if outside.size else 0.0
-
-    ramp = (step - linear * (1 - response[steepest])) / slew_rate
-    late = outside[outside >= steepest]
-    tail = time[late[-1] + 1] - time[steepest] if late.size else 0.0
-    return ramp + tail
-
-
-def step_settling(p, cload, step, rising=True, tolerance=1e-3):
-    """Settling time of an input step of step volts, rising (sourced) or falling (sunk)."""
-    current = p.i_source if rising else p.i_sink
-    slew_rate = current / (cload + p.c_out + p.cc1 + p.cc2 + p.cm)
-    g, c, _ = closed_loop(p, cload)
-    slowest = np.min(np.abs(np.linalg.eigvals(-np.linalg.solve(c, g)).real))
-    span = max(40 / slowest, 4 * step / slew_rate)
-    time = np.linspace(0, span, 200001)
-    return settling_time(time, unit_step(p, cload, time), step, slew_rate, tolerance)
-
+    outside = np.flatnonzero(np.abs(out) > band)
+    if outside.size and outside[-1] >= int(0.9 * len(time)):
+        raise ModelError("the large-signal step does not settle within its record")
+    settled = time[outside[-1] + 1] if outside.size else 0.0
+    return time, out, settled

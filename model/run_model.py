@@ -61,20 +61,15 @@ def parameters(header, netlist, folder):
     cc2 = blocks.coupling(cmim, wire, values, "out", "f")
     cm = blocks.coupling(cmim, wire, values, "out", "v1")
 
-    text = blocks.run_ngspice(blocks.slew_deck(header, netlist, SPEED, (LOW_IN + HIGH_IN) / 2,
-                                               [HIGH_IN, LOW_IN]), folder, "slew")
-    source, sink = blocks.slew_currents(text, 2)
-    if not (source > 0 and sink < 0):
-        raise BlockError(f"the output does not source and sink while slewing ({source:.4g} A, {sink:.4g} A)")
-
+    vdd = blocks.supply(header)
     table = {}
     for vin in (LOW_IN, HIGH_IN):
         name = f"vin_{vin}"
         blocks.run_ngspice(blocks.admittance_deck(header, netlist, SPEED, vin), folder, f"y_{name}")
-        frequency, y = blocks.admittances(folder)
-        params = blocks.stage_parameters(frequency, y, cc1, cc2, cm)
-        params.update(i_source=source, i_sink=-sink)
-        table[name] = params
+        frequency, y, vcn = blocks.admittances(folder)
+        params = blocks.stage_parameters(frequency, y, vcn, cc1, cc2, cm)
+        text = blocks.run_ngspice(blocks.curves_deck(header, netlist, SPEED, vin, vdd), folder, f"curves_{name}")
+        table[name] = {"params": params, "curves": blocks.curves(folder, text, vin)}
     return table
 
 
@@ -101,10 +96,10 @@ def model_figures(table):
     frequency = model.sweep()
     ugf, pm, gm = {}, {}, {}
     for vin in (LOW_IN, HIGH_IN):
-        p = table[f"vin_{vin}"]
+        p, _ = table[f"vin_{vin}"]
         ugf[vin], pm[vin], gm[vin] = model.margins(frequency, model.loop_gain(p, CLOAD, frequency))
-    rise = model.step_settling(table[f"vin_{HIGH_IN}"], CLOAD, STEP, rising=True)
-    fall = model.step_settling(table[f"vin_{LOW_IN}"], CLOAD, STEP, rising=False)
+    _, _, rise = model.large_signal_settling(*table[f"vin_{HIGH_IN}"], CLOAD, STEP, rising=True)
+    _, _, fall = model.large_signal_settling(*table[f"vin_{LOW_IN}"], CLOAD, STEP, rising=False)
     return ugf, pm, gm, rise, fall
 
 
@@ -131,6 +126,10 @@ def main():
         for vin in (LOW_IN, HIGH_IN):
             notes.append(f"inp {vin} V: model {ugf[vin] / 1e6:.4g} MHz, {pm[vin]:.3g} deg, {gm[vin]:.3g} dB; "
                          f"transistors {ugf_t[vin] / 1e6:.4g} MHz")
+        for vin in (LOW_IN, HIGH_IN):
+            curves = table[f"vin_{vin}"][1]
+            notes.append(f"inp {vin} V: output stage sources up to {curves.output_i.max() * 1e6:.4g} uA "
+                         f"and sinks up to {-curves.output_i.min() * 1e6:.4g} uA with out held")
         notes.append(f"rising step: model {rise * 1e6:.4g} us, transistors {rise_t * 1e6:.4g} us; "
                      f"falling step: model {fall * 1e6:.4g} us, transistors {fall_t * 1e6:.4g} us")
         figures += [("gbw_err_pct", gbw_err),
