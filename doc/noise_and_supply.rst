@@ -209,19 +209,23 @@ Rows
    * - ``burst_droop``
      - within 35 uV
      - -21.9 uV (ss_hot, low power, 1 nF)
-     - twice the output resistance gives -43.8
+     - 2 pC kicks gave -42.0 uV (ss_hot)
    * - ``burst_ripple_1n``
      - at most 1.3 mV
      - 0.948 (ff_cold, fast)
-     - a kick of 2 pC gives about 1.9
+     - 2 pC kicks gave 1.84 (ss_hot)
    * - ``burst_ripple_200p``
      - at most 10 mV
      - 8.10 (ss_cold, fast)
-     - Q/C is 5 mV, a kick of 2 pC gives about 16
+     - Q/C is 5 mV, 2 pC kicks gave 12.99 (ss_hot)
    * - ``burst_recover``
      - at most 0.7 us
      - 0.451 (ss_hot, low power, 1 nF)
      - half the loop bandwidth gives about 0.9
+
+The 2 pC figures come from a scratch run at ss_hot of a copy of the burst deck with
+200 uA kicks (not committed). ``burst_recover`` passed there (0.64 us), since the
+recovery follows the loop's speed more than the kick's size.
 
 Not run: mismatch samples and the crossings of the ranges for these rows, noise at
 200 pF, supply rejection and kicks at other input levels than 0.6 V, AC on vss, and
