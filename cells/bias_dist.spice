@@ -15,9 +15,20 @@ xmin2 rangeb range vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 xmu1  vtail  iref vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmu3  nsw    iref vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * 1u/0.13u switch in series, low resistance against the long source
-xmsw  vtail  rangeb nsw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw  vtail  gsw    nsw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 13.4u/2u diode near weak inversion, so every copy keeps a small saturation voltage
 xmt   vtail  vtail vss vss sg13_lv_nmos w=13.4u l=2u ng=2 as=4.56p ad=2.55p ps=28.16u pd=14.16u
+
+* switch gate filter
+* The switch's gate moves with a 7.5 us time constant, so the three units fade in and out over
+* several microseconds and the loop moves V1 with the output NMOS current. A step of the master
+* current moved out by up to 30 mV.
+* 1.5 Mohm, 30 stripes of 97u/0.5u, the narrowest rppd for the least area
+xrsw  rangeb gsw    vss rppd w=0.5u l=97u b=29
+* 5 pF in two 40.8 um units, tied to vdd so that the switch stays off while the supply ramps in
+* low-power speed
+xcsw1 gsw    vdd    cap_cmim w=40.8u l=40.8u
+xcsw2 gsw    vdd    cap_cmim w=40.8u l=40.8u
 
 * scaled PMOS bias
 * 8u/2u copies 0.6 of the master into the 2u/2u diode vb2
