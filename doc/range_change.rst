@@ -171,8 +171,9 @@ passives) and 16.5 us (ff, 1.32 V, 85 C, worst-case passives).
 Start-up in fast speed now begins at low power and fades in the three units, so its ready
 time after a 1 us ramp grew from 2.16 to 4.95 us at tt, 3.57 to 7.94 us at ss_cold and
 1.36 to 3.10 us at ff_hot. The worst case stays 8.98 us (ss_cold, low power). track, stab,
-idd and settle at tt, ss_cold and ff_hot, and headroom and bias_ref at tt, give the same
-figures as before the change, since the gate sits at a rail in both speeds.
+idd and settle at tt, ss_cold and ff_hot give the same figures as before the change to
+within 0.02 %, since the gate sits at a rail in both speeds. headroom and bias_ref were run
+at tt after the change (32.3 mV least margin, 4.99 uA).
 
 The rows run without mismatch. A sample whose offset differs between the speeds by more
 than the band recovers only once the master has settled, which at worst-case passives
