@@ -3,7 +3,7 @@ CONFIG := signoff/refbuf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: typical test pytest layout lub signoff stab-corners crossings model-records clean
+.PHONY: typical test pytest layout lub signoff stab-corners crossings model-records plots clean
 
 typical: layout
 	signoff sim $(CONFIG) track --corner tt --samples 0
@@ -47,6 +47,10 @@ crossings: layout
 model-records: layout
 	signoff sim $(CONFIG) model
 	$(PYTHON) model/records.py build/signoff/refbuf.sim.model/spec/model --out build/records | tee build/records.txt
+
+# the datasheet's plots, from the records of the last `make signoff`; needs matplotlib
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/refbuf --out doc
 
 # longer sweep, outside CI
 stab-corners:

@@ -294,6 +294,99 @@ inversion the faulty reference no longer starts at ss_cold at all (0.0001 uA aft
 and takes 0.1 to 1.5 us elsewhere (bias_ref bench on a patched copy, every corner). The
 fault is aimed at ``ref_start`` (at most 5 us).
 
+The Python model
+----------------
+
+``model/refbuf_model.py`` holds the loop as the nodal equations of e, f, V1, V2 and out,
+each row the current that leaves the node, G x + C dx/dt = B vfb. The pair drives f
+directly and e through a first-order lag for the mirror; V1 drives V2 through a lag for
+the xm10 diode; the output PMOS (gmf) and NMOS (gml) drive out. CC1, CC2 and the
+out-to-V1 capacitor couple out to e, f and V1. The loop gain T(f) = -out/fb gives the
+unity-gain frequency and the margins by the stab bench's own code (``loopgain.margins_of``).
+
+The parameters come from block runs at the corner that signoff sets (``model/blocks.py``,
+run by the ``model`` bench through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``). One AC run
+holds six copies of the buffer, with the extracted core and the loop closed at DC by an
+inductor. In each copy one named net (fb, e, f, V1, V2 or out) is driven through 1 F, and
+the other model nets are held at AC ground through 1 F and a 0 V ammeter. The currents are
+the columns of the nodal admittance matrix. Conductances and transconductances are read
+at 1 kHz, capacitances at 100 kHz and the two lags from the phase at 2 MHz. CC1, CC2 and the
+out-to-V1 capacitor are the netlist's cap_cmim units and wire capacitors between those nets,
+each unit valued by an AC run of the kit's cap_cmim at the corner. A second run gives the
+large-signal curves: stage 1's current into V1 held at its operating point against
+fb - inp, the output stage's current into out held at inp against V1, and the ends of V1's
+swing with the input 0.1 V off. The path from inp through the replica to vcn is read as a
+second-order lag from the same AC run.
+
+Settling is a trapezoidal run of the same nodal equations, with V2 taken as instantaneous,
+the two measured curves in place of the pair's and the output stage's transconductance, V1
+held within its swing, and the replica's path from inp to the cascode gates. The output
+stage sources 3.4 mA at tt with V1 at 0.1 V but sinks only 190 to 198 uA, so the falling
+0.1 V step slews at 0.19 V/us and then overshoots by about 43 mV while V1 returns from its
+top (settle bench at tt).
+
+.. list-table:: Model against the transistors, fast speed, 1 nF (model bench of the CI run, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Gain-bandwidth, model / transistors (MHz)
+     - Rising step, model / transistors (us)
+     - Falling step, model / transistors (us)
+   * - tt
+     - 0.932 / 0.931
+     - 0.866 / 0.912
+     - 1.404 / 1.476
+   * - ss_cold
+     - 0.716 / 0.715
+     - 1.034 / 1.047
+     - 2.072 / 2.090
+   * - ss_hot
+     - 0.653 / 0.651
+     - 1.054 / 1.048
+     - 1.652 / 1.642
+   * - ff_cold
+     - 1.354 / 1.355
+     - 0.686 / 0.677
+     - 1.148 / 1.320
+   * - ff_hot
+     - 1.130 / 1.124
+     - 0.878 / 0.874
+     - 1.108 / 1.285
+
+The locked rows compare the gain-bandwidth (worse of inp 0.55 and 0.65 V) and the rising
+step. The falling step is printed as ``ts_fall_err_pct`` and judged by no row. It differs
+most, the model being faster by 13.8 % at ff_hot and 13.0 % at ff_cold. The model takes
+stage 1 from its DC curve, so V1's return from the top of its swing after the slew follows
+that curve, and any slower recovery inside stage 1 is not in it. The cause was not
+isolated further.
+
+Each parameter is an effective value at the operating point. The ground capacitance at e
+reads about -0.3 pF, because vcp is not held at AC ground: e moves the gate of xm6 through
+its Cgs, and gm6 times the vcp node's resistance turns that into a current that lags like a
+negative capacitance. The model takes it as it is, and the total at e stays positive.
+
+The fault ``master_diode`` draws the master diode xmt at twice the tail's width, so that
+every copy of vtail carries half the master current. At ss_hot it takes the transistors'
+gain-bandwidth from 0.651 to 0.446 MHz and the model's from 0.653 to 0.447 MHz (model bench
+on a patched copy), and ``gbw_fast`` catches it.
+
+Long records through the model
+------------------------------
+
+``make model-records`` runs the model bench at every corner and then, from its parameter
+files, the phase and gain margin over 61 loads from 100 pF to 5 nF and the settling time
+of rising and falling steps from 1 mV to 100 mV at 1 nF (``build/records.txt``). The model
+runs at fast speed only, because its bench does. The results are in the datasheet.
+
+Changing the range, load current, noise
+---------------------------------------
+
+The range change is analysed in ``doc/range_change.rst``: the three fast-speed units now fade
+in and out through an RC on the range switch's gate, which holds the line within
+3 mV. The DC source and sink current of the line and their ratings are in
+``doc/load_current.rst``, and the noise, supply rejection and charge-kick figures in
+``doc/noise_and_supply.rst``.
+
 Design failures met in this version
 -----------------------------------
 
@@ -315,3 +408,16 @@ Design failures met in this version
 - The headroom replicas are drawn from the schematic's one-finger pair device, while the
   layout splits it into two 2 um fingers, so on the extracted core the pair's vdss reads
   6 mV high and its margin 6 mV pessimistic.
+- The first model took every capacitance between nodes from the netlist alone, and read
+  4 to 5 degrees less phase margin than the transistors at the unity-gain frequency (64.5
+  against 68.2 degrees at tt, 1 nF, model bench before the fix). Its settling time was 6.6
+  to 17.8 % off for the rising step (ff_cold worst) with a slewing-then-linear estimate, and
+  22 to 29 % off at tt once the measured curves and the replica's path were added. A
+  comparison with the full measured admittance matrix, entry by entry, showed that the
+  missing terms were the admittances from V1 into e and f, 0.16 and 0.10 pF through the
+  cascodes' own capacitances (xm6's and xm8's drain and gate). With them the gain-bandwidth
+  agrees within 0.5 % and the rising step within 5 %.
+- A step of the master current on a range change moved ``out`` by up to 30 mV, because the
+  output NMOS current followed vb2 at once while V1 followed at the loop's speed. Fixed with
+  the RC on the range switch's gate (``doc/range_change.rst``).
+

@@ -4,8 +4,10 @@ Design review
 The plan of refbuf was broken against the specification by hand analysis before any
 simulation (R1 to R6), and a second reading of the plan added two cases on the
 verification (V1 and V2). A review of the first circuit, by reading its netlists, decks
-and runs and by short runs on copies of the schematic, added C1 to C12. Each entry gives the case that fails, how serious it is,
-what the design or the benches do about it and which run shows it. Figures come from
+and runs and by short runs on copies of the schematic, added C1 to C12, and the work on
+the model, the range change and the load added C13 and C14. Each entry gives the case
+that fails, how serious it is, what the design or the benches do about it and which run
+shows it. Figures come from
 the CI run recorded in the README (extracted core, schematic bias blocks), unless another
 run is named.
 
@@ -66,9 +68,11 @@ run is named.
    * - R5
      - A signed model error of -5 % fails a lone maximum of 15 % by its sign.
      - minor
-     - The model bench is to print absolute errors.
-     - Not built yet; listed in ``signoff/pending`` under ``model``.
-     - not built
+     - The model bench prints ``gbw_err_pct`` and ``ts_err_pct`` as absolute errors.
+     - ``tests/test_model.py`` (5 % low and 5 % high both read 5, 20 % off reads 20; the
+       worse of two operating points in both orders); ``model_gbw`` and ``model_settle``
+       at every corner.
+     - fixed
    * - R6
      - The locked rows ask for 379 runs, not about 300, and the 1 ms start-up runs
        are the longest.
@@ -168,19 +172,46 @@ run is named.
    * - C10
      - A range change moves the line by 30 to 50 mV.
      - moderate
-     - Not addressed in this version.
-     - None yet.
-     - open
+     - An RC of 7.5 us on the range switch's gate fades the three fast-speed units in and
+       out (``doc/range_change.rst``). The datasheet says that ``range`` is changed while
+       the converter is idle.
+     - ``range_peak`` (within 5 mV) and ``range_recover`` (0.6 mV within 20 us), both
+       directions, 200 pF and 1 nF, every corner; ``tests/test_range.py``.
+     - fixed
    * - C11
      - Little DC sink current at low power.
      - moderate
-     - Not addressed in this version.
-     - None yet.
-     - open
+     - The transient ``load`` bench reads the 1 mV points at 63 uA (low power) and
+       117 uA (fast) of sink at ss_cold, above the earlier operating-point figures. A SAR
+       reference draws current on average, so the line is rated at 80/50 uA source/sink
+       fast and 50/25 uA at low power, half the least 1 mV point, with no change to the
+       output stage (``doc/load_current.rst``).
+     - ``load_source_*``, ``load_sink_*`` (twice the rating), and error, phase and gain
+       margin at the rated currents, every corner; ``tests/test_load.py``.
+     - fixed by rating
    * - C12
      - CI time: the kick ran with every mismatch sample of ``stab``.
      - minor
      - The kick and the load step are a bench of their own; ``mc_pm`` runs the AC
        sweep only.
      - CI wall time in the README.
+     - fixed
+   * - C13
+     - The model, with every capacitance between nodes taken from the netlist, read 4 to 5
+       degrees less phase margin than the transistors and missed the settling time by up
+       to 17.8 % (ff_cold).
+     - moderate
+     - The admittances from V1 into e and f, through the cascodes' own capacitances, are
+       read from the block run; settling is run on the nodal equations with measured
+       large-signal curves (design notes, The Python model).
+     - ``model_gbw`` and ``model_settle`` at every corner; ``tests/test_model.py``.
+     - fixed
+   * - C14
+     - A SAR converter kicks the line with about 1 pC per bit trial; nothing showed the
+       line's ripple, droop and recovery, its noise or its supply rejection.
+     - moderate
+     - ``burst``, ``noise``, ``psrr`` and ``rppd_noise`` benches with rows of our own
+       (``doc/noise_and_supply.rst``).
+     - ``burst_*``, ``noise_*``, ``psrr_*``, ``rppd_thermal`` at every corner;
+       ``tests/test_burst.py``, ``tests/test_noise.py``.
      - fixed

@@ -75,9 +75,11 @@ def settling(runs, out):
 
 def startup(runs, out):
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), dpi=DPI)
-    for side, ramp, scale, unit in ((axes[0], "1u", 1e6, "us"), (axes[1], "1m", 1e3, "ms")):
+    for side, ramp, scale, unit, end in ((axes[0], "1u", 1e6, "us", 30e-6), (axes[1], "1m", 1e3, "ms", 1.2e-3)):
         path = Path(runs) / "spec" / "startup" / f"tt_speed_1_tramp_{ramp}" / "startup.dat"
         time, load, inp, _ = waveform.read_columns(path, 4)
+        keep = time <= end
+        time, load, inp = time[keep], load[keep], inp[keep]
         side.plot(time * scale, load, label="out")
         side.plot(time * scale, inp, label="inp", linestyle="--")
         side.set_xlabel(f"time ({unit})")
@@ -89,17 +91,20 @@ def startup(runs, out):
     figure.savefig(out / "startup.png")
 
 
-def offset(table, out):
+def offset(runs, out):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in ("ss_cold", "ss_hot"):
-        errors = [value for row, where, value in table if row == "mc_offset" and where.startswith(corner + " ")]
-        if not errors:
-            raise SystemExit(f"plots: values.csv holds no mc_offset row at {corner}")
-        axes.hist(errors, bins=np.arange(-10, 10.5, 1), alpha=0.6, label=f"{corner} ({len(errors)} values)")
+        logs = sorted((Path(runs) / "spec" / "track").glob(f"{corner}_cload_1n_speed_1_sample_*/run.log"))
+        errors = [float(line.split("=")[1]) for log in logs for line in log.read_text().splitlines()
+                  if line.startswith("err_mv = ")]
+        if len(logs) != 30 or len(errors) != 90:
+            raise SystemExit(f"plots: {corner} has {len(logs)} mismatch runs and {len(errors)} errors, "
+                             "expected 30 and 90")
+        axes.hist(errors, bins=np.arange(-10, 10.5, 1), alpha=0.6, label=f"{corner} (30 samples x 3 inputs)")
     axes.set_xlabel("out - inp (mV)")
     axes.set_ylabel("count")
     axes.legend(fontsize=8)
-    axes.set_title("Offset, 30 samples, fast speed, inp 0.55/0.60/0.65 V (extracted core)", fontsize=9)
+    axes.set_title("Offset under mismatch, fast speed, 1 nF (extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "offset.png")
 
@@ -116,7 +121,7 @@ def main():
         loop_gain(options.runs, corner, out)
         settling(options.runs, out)
         startup(options.runs, out)
-        offset(table, out)
+        offset(options.runs, out)
     except (OSError, waveform.MeasureError) as error:
         sys.exit(f"plots: {error}")
     print(f"plots: loop gain at {corner}; written to {out}")

@@ -49,25 +49,44 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | Supply current, fast | tt, reference included | 127.7 uA | tt | at most 500 uA | idd |
 | Supply current, low power | tt, reference included | 71.0 uA | tt | at most 140 uA | idd |
 | Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 8.98 us | ss_cold, low power, 1 us | at most 50 us | startup |
-| Phase margin under mismatch | 30 samples, fast, 1 nF | 68.7 deg | ss_hot | at least 40 deg | stab |
-| Offset under mismatch | 30 samples, fast, 1 nF | -5.39 mV (sigma 2.56 mV) | ss_hot | within 10 mV | track |
-| Offset under mismatch, low power (own) | 30 samples | -4.37 mV (sigma 2.12 mV) | ss_hot | within 10 mV | offset |
+| Phase margin under mismatch | 30 samples, fast, 1 nF | 69.1 deg | ss_hot | at least 40 deg | stab |
+| Offset under mismatch | 30 samples, fast, 1 nF | 7.18 mV (sigma 2.58 mV) | ss_hot | within 10 mV | track |
+| Model gain-bandwidth against the transistors | fast, 1 nF | 0.51 % | ff_hot | at most 15 % | model |
+| Model settling time against the transistors | rising 0.1 V step, fast, 1 nF | 5.0 % | tt | at most 15 % | model |
+| Offset under mismatch, low power (own) | 30 samples | 6.20 mV (sigma 2.21 mV) | ss_hot | within 10 mV | offset |
 | Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 4.1 % | ff_hot, fast, 1 nF | at most 25 % | kick |
-| Ringing after a 1 pC kick (own) | same | 7.7e-6 | ss_cold | at most 0.1 | kick |
+| Ringing after a 1 pC kick (own) | same | 3.7e-6 | tt, low power, 470 pF | at most 0.1 | kick |
 | Loop gain at 10 Hz (own) | same | 82.1 dB | ss_hot | at least 75 dB | stab |
 | Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 0.53 mV | ff_hot | at least 0 mV | headroom |
 | gmC over gm1 (own) | same | 4.24 | ss_cold, low power | at least 2.5 | hcfc |
 | (gmC1/CC1)/(gmC2/CC2) (own) | same | 1.13 to 1.20 | ff_hot | 0.8 to 1.25 | hcfc |
 | Reference current (own) | bias_ref alone | 2.89 to 7.56 uA | ss_cold, ff_hot | 2 to 10 uA | bias_ref |
 | amp_core alone, output minus input (own) | fast-speed bias from the bench | -0.83 mV | ff_hot | within 10 mV | core |
+| Excursion on a range change (own) | both directions, 200 pF and 1 nF | -2.87 mV | ff_hot, 1 nF | within 5 mV | range |
+| Recovery to 0.6 mV after a range change (own) | same | 11.8 us | ss_hot, 200 pF | at most 20 us | range |
+| DC source current for a 1 mV move (own) | fast / low power | 198 / 126 uA | ss_hot | at least 160 / 100 uA | load |
+| DC sink current for a 1 mV move (own) | fast / low power | 117 / 63 uA | ss_cold | at least 100 / 50 uA | load |
+| Error at the rated source / sink current (own) | 80/50 uA fast, 50/25 uA low power | -1.78 / -1.63 mV | ff_hot, fast | within 10 mV | loadstab |
+| Phase margin at the rated current (own) | source / sink | 53.7 / 61.3 deg | ff_cold / ff_hot | at least 45 deg | loadstab |
+| Gain margin at the rated current (own) | source / sink | 13.9 / 15.9 dB | ff_cold | at least 10 dB | loadstab |
+| Output noise at 1 kHz (own) | 1 nF, small-signal estimate | 754 nV/rtHz | ff_hot, fast | at most 1000 nV/rtHz | noise |
+| Output noise, 1 Hz to 10 MHz (own) | same | 243 uV | ff_hot, fast | at most 300 uV | noise |
+| Supply rejection at 1 kHz / 100 kHz (own) | both speeds, 200 pF and 1 nF | 51.2 / 15.3 dB | ff_hot / ss_hot | at least 46 / 12 dB | psrr |
+| Mean shift under 1 pC kicks every 100 ns (own) | both speeds, 200 pF and 1 nF | -21.9 uV | ss_hot, low power, 1 nF | within 35 uV | burst |
+| Ripple under the kicks (own) | 1 nF / 200 pF | 0.95 / 8.10 mV | ff_cold / ss_cold | at most 1.3 / 10 mV | burst |
+| Recovery after the kicks (own) | 200 pF and 1 nF | 0.45 us | ss_hot, low power, 1 nF | at most 0.7 us | burst |
+| rppd noise over an ordinary resistor's (own) | bare resistors | 1.000 | every corner | 0.9 to 1.1 | rppd_noise |
 | LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | make lub |
 
 amp_core passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/amp_core.toml`). The model rows `model_gbw` and `model_settle` are
-not built yet. The specification's check ends in SIGNOFF OPEN: everything that fails is
-in `signoff/pending`, which CI prints. It holds the model and its fault, the two `tool:`
-rows on LU.b and the headroom row at two crossings outside the lock's corners (design
-notes, Crossings).
+(`signoff run signoff/amp_core.toml`). `signoff run signoff/refbuf.toml` ends in SIGNOFF
+PASS, and `signoff/amp_core.toml` in SIGNOFF OPEN: what fails there is on the pending list,
+which CI prints. `signoff/pending` holds the two `tool:` rows on LU.b and the headroom row
+at two crossings outside the lock's corners (design notes, Crossings).
+
+The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, every row
+with its corner, the model against the transistors at each corner, the long records through
+the model and the main curves.
 
 ## Set-up
 
@@ -82,7 +101,10 @@ make            # draws the core, then track and stab at the typical corner
 (`make layout`, which needs the `klayout` Python module of `$PYTHON_EXE`), measures LU.b
 on it (`make lub`) and runs `signoff run` on every configuration in `signoff/`.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside
-CI, and writes `build/crossings.txt`. The project needs `signoff`, the
+CI, and writes `build/crossings.txt`. `make model-records` runs the model bench at every
+corner and the long records through the model (`build/records.txt`), and `make plots`
+draws the datasheet's plots from the records of the last `make signoff` (it needs
+matplotlib, `python3 -m pip install matplotlib`). The project needs `signoff`, the
 installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -100,15 +122,16 @@ settle. The mismatch rows run the AC sweep and the short transients only.
 |---|---|
 | `cells/` | one subcircuit a file: `bias_ref`, `bias_dist`, `amp_core` and the top cell `refbuf` |
 | `benches/` | ngspice decks and their Python post scripts |
+| `model/` | the Python model (`refbuf_model.py`), its block runs (`blocks.py`), the `model` bench's command (`run_model.py`) and the long records (`records.py`) |
 | `layout/` | the core's klayout.db script and the LU.b measurement |
 | `signoff/` | the locked limits (copied unchanged), `refbuf.toml`, `amp_core.toml` (the drawn core), `crossings/` and `pending` |
-| `tests/` | pytest tests of the post scripts and the LU.b measurement, and `faults/` with the planted faults |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `tests/` | pytest tests of the post scripts, the model and the LU.b measurement, `cases/` with their inputs, and `faults/` with the planted faults |
+| `doc/` | the datasheet with its plots and their generator `plots.py`, the design review table, the design notes and the notes on the range change, the load current and noise |
 
 The IP has no clocked logic. The `range` pin is decoded by a two-transistor inverter in
 bias_dist, so there is no logic bench, no digital flow and no logic fault.
 
 The planted faults are `startup_open` (the start-up device's drain lifted, caught by
-`ref_start`) and `cc2_on_e` (CC2's plate drawn onto e, caught by LVS). Not built yet, and
-listed in `signoff/pending`: the Python model with its bench and rows, and the circuit
-fault that must move a figure of the model.
+`ref_start`), `master_diode` (the master diode drawn at twice the tail's width, which
+halves every copy of the master current and moves the model's gain-bandwidth, caught by
+`gbw_fast`) and `cc2_on_e` (CC2's plate drawn onto e, caught by LVS).
