@@ -110,11 +110,12 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 everything that failed is on the pending list.
 
 The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-25) took 566 s to 569 s over three runs after the last design change, of which the 437 simulations of `signoff run signoff/refbuf.toml`
-took 539 s and `signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its row and the
-layout fault) about 15 s. The slowest single runs were the `kick` decks at ff_hot and 1 nF,
-55 s to 63 s each, whose 45 us record at a 2 ns step holds the load step long enough to
-settle. The mismatch rows run the AC sweep and the short transients only.
+2026-12-25) took 821 s. Of that, the 607 runs of `signoff run signoff/refbuf.toml` (the
+model bench once at each corner among them, about 60 s each) took 775 s, and
+`signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its row and the layout fault)
+about 20 s. The slowest single runs were the `kick` decks at ff_hot, about 57 s each,
+whose 45 us record at a 2 ns step holds the load step long enough to settle. The mismatch
+rows run the AC sweep and the short transients only.
 
 ## Layout of the project
 
