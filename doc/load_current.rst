@@ -12,6 +12,10 @@ from there the PMOS alone carries the load, limited only by the swing of V1.
 Measurement
 -----------
 
+The tables below are from ``signoff sim`` runs of the ``load`` and ``loadstab`` benches made
+before the range switch's RC went into bias_dist, which does not move the static bias. The
+worst figures of the CI run recorded in the README equal the worst figures here.
+
 The ``load`` bench holds two buffers at 1 nF, one sourcing and one sinking. Each load is a
 current source at the load node, behind the 0.2 ohm wire, that rises in 20 us to 1/400 of its
 end and then exponentially to 4 mA (source) or 0.5 mA (sink) at 2.02 ms. ``load.py`` reads the

@@ -2,10 +2,11 @@ Noise, supply rejection and charge kicks
 ========================================
 
 These are datasheet figures of our own: the specification sets no limit on them. Each
-comes from a bench in ``benches/`` run through ``signoff sim`` at every corner, with
+comes from a bench in ``benches/`` that ``signoff/refbuf.toml`` runs at every corner, with
 amp_core extracted from its layout (capacitance only) and bias_ref and bias_dist as
-schematics, in a configuration equal to ``signoff/refbuf.toml`` plus the benches and
-rows listed at the end. The buffer runs in unity-gain feedback with ``fb`` tied to the
+schematics. The per-corner tables are from ``signoff sim`` runs of these benches made
+before the range switch's RC went into bias_dist. That RC does not move the static bias,
+and the worst figures of the CI run recorded in the README equal the worst figures here. The buffer runs in unity-gain feedback with ``fb`` tied to the
 load node through the 0.2 ohm sense wire, as in the other decks, and its input is held
 at 0.6 V through the 1 kohm source resistor.
 
