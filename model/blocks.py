@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waveform  # noqa: E402
-from waveform import MeasureError, spice_number  # noqa: E402
+from waveform import spice_number  # noqa: E402
 
 # model nodes of amp_core, and the frequencies the admittances are read at
 NODES = ["e", "f", "v1", "v2", "out"]
@@ -28,11 +28,7 @@ def run_ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"{path}: ngspice did not finish in 30 minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     trouble = [line for line in (done.stdout + done.stderr).splitlines()
                if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", line, re.I)]
@@ -99,7 +95,7 @@ def netlist_capacitors(netlist, cell="amp_core"):
 def cmim_values(sizes, header, folder):
     """Capacitance of each cap_cmim size at this corner, from an AC run of the kit's device."""
     sizes = sorted(set(sizes))
-    lines = [f"refbuf model: cap_cmim units", f".include {header}", "vac drive 0 dc 0 ac 1"]
+    lines = ["refbuf model: cap_cmim units", f".include {header}", "vac drive 0 dc 0 ac 1"]
     for index, (w, l) in enumerate(sizes):
         lines.append(f"vm{index} drive p{index} dc 0")
         lines.append(f"xc{index} p{index} 0 cap_cmim w={w:.4g} l={l:.4g}")
@@ -130,7 +126,7 @@ def admittance_deck(header, netlist, speed, vin):
         net.update({node: f"x{k}.xcore.{node}" for node in NODES if node != "out"})
         lines += [f"rin{k} ins inp{k} 1k",
                   f"x{k} vdd 0 inp{k} fb{k} out{k} range refbuf",
-                  f"* the inductor closes the loop at DC only",
+                  "* the inductor closes the loop at DC only",
                   f"l{k} out{k} fb{k} 1g"]
         if drive != "fb":
             lines.append(f"cfb{k} fb{k} 0 1")
@@ -164,7 +160,6 @@ def admittance_deck(header, netlist, speed, vin):
 def admittances(folder):
     """Y[node][drive](f) = -(current into the node's AC ground or driver), complex."""
     y = {node: {} for node in DRIVES}
-    frequency = None
     table = waveform.read_columns(Path(folder) / "y_inp.dat", 3)
     frequency = table[0]
     vcn = table[1] + 1j * table[2]

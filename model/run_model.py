@@ -19,7 +19,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopgain  # noqa: E402
 import settle  # noqa: E402
 import waveform  # noqa: E402
-from waveform import MeasureError  # noqa: E402
 
 SPEED, CLOAD = 1, 1e-9
 LOW_IN, HIGH_IN, STEP = 0.55, 0.65, 0.1
