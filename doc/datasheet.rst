@@ -251,7 +251,7 @@ not run. ``doc/noise_and_supply.rst``, ``doc/load_current.rst`` and
 
 The supply current above applies with ``range`` static. On a change of ``range`` the three
 fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over the
-passives' corners), so ``range`` must be changed while the converter is idle, and the line
+passives' corners, from the rppd and cap_cmim values, ``doc/range_change.rst``), so ``range`` must be changed while the converter is idle, and the line
 is back within 0.1 % within 20 us. After a 1 us supply ramp the output overshoots to 0.78
 to 1.02 V (ff_cold highest) within 4 us before it settles (startup bench, same run). No row
 bounds this overshoot, and the converter sees it only during power-up.
@@ -379,8 +379,9 @@ least phase margin of 200 pF to 1 nF 2 degrees above the transistors (66.0 again
      - 0.88 / 1.11
 
 Small steps settle linearly. Above about 20 mV the falling step slews on the output
-stage's sink current (117 to 287 uA with V1 at the top of its swing) and overshoots while
-V1 returns, so it takes up to twice as long as the rising one.
+stage's sink current (117 to 287 uA with V1 at the top of its swing, from the model bench's
+block runs in the same run) and overshoots while V1 returns, so it takes up to twice as
+long as the rising one.
 
 Curves
 ------

@@ -116,33 +116,38 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 2.28
+     - 2.36
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 2.56
+     - 2.58
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 1.93
+     - 2.05
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 2.12
+     - 2.21
 
 The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
-levels) and the 60 low-power ones. It lies 10 to 25 % above the budget. The extracted core
+levels) and the 60 low-power ones. It lies 26 to 31 % above the budget. The extracted core
 draws one mismatch a finger (the mirror is 32 devices a side), so its samples are not the
-schematic's, and a sigma from 30 samples is itself uncertain by about 13 %. On the schematic the same rows give
-1.85, 2.12, 1.60 and 1.77 mV (``signoff sim --schematic``), within 5 % of the budget. The worst of the fast-speed errors is
--5.39 mV (ss_hot, sample 20) and of the low-power errors -4.37 mV. The first circuit had a sigma of 5.9 mV because its mirror ran
-at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
+schematic's, and a sigma from 30 samples is itself uncertain by about 13 %. The samples
+changed when the range switch's RC went into bias_dist, although no device of the budget
+did. We take it that the new devices shifted the seeded draws, which was not checked.
+Before the RC the extracted core gave 2.28, 2.56, 1.93 and 2.12 mV, and the schematic 1.85, 2.12, 1.60 and
+1.77 mV (``signoff sim --schematic``, not rerun since), within 5 % of the budget. The worst
+of the fast-speed errors is now 7.18 mV (ss_hot, sample 6) and of the low-power errors
+6.20 mV (the same sample), against -5.39 and -4.37 mV before the RC.
+
+The first circuit had a sigma of 5.9 mV because its mirror ran at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
 column has no room for a larger Vsg3, and its area (128 um2 a side) is what holds its
 share near 1.5 mV.
@@ -245,8 +250,9 @@ Crossings
 ``make crossings`` runs the bias_ref, core, headroom, offset and stab benches at the
 crossings the ranges allow: ss at -40 C (with worst-case and with best-case passives), ss
 at 85 C with best-case passives, ff at 1.08 V and 85 C, and ff at 1.32 V at both
-temperature ends with worst-case passives. Figures from its one run in this version
-(extracted core):
+temperature ends with worst-case passives. Figures from its one run (extracted core),
+made before the range switch's RC went into bias_dist. The RC does not move the static
+bias, and ``make crossings`` has not been run again since:
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +423,10 @@ Design failures met in this version
   missing terms were the admittances from V1 into e and f, 0.16 and 0.10 pF through the
   cascodes' own capacitances (xm6's and xm8's drain and gate). With them the gain-bandwidth
   agrees within 0.5 % and the rising step within 5 %.
+- The first large-signal model let V1 run past vdd on the falling step (1.29 V at tt), off
+  the end of the measured output-stage curve, because nothing bounded stage 1's output.
+  The block run now also gives V1's swing with the input 0.1 V off, and the model holds V1
+  within it (model bench, every corner).
 - A step of the master current on a range change moved ``out`` by up to 30 mV, because the
   output NMOS current followed vb2 at once while V1 followed at the loop's speed. Fixed with
   the RC on the range switch's gate (``doc/range_change.rst``).

@@ -111,15 +111,15 @@ run is named.
        errors outside 10 mV, because gm3 was about 10 gm1 and the bleed about 3 gm1.
      - serious
      - Mirror of 128 um2 a side, bleed scaled with range, pair current doubled. The
-       offset budget in the design notes lies 10 to 25 % below the 30-sample sigma of the extracted core.
-     - ``mc_offset``: sigma 2.28 mV (ss_cold) and 2.56 mV (ss_hot), worst -5.39 mV.
+       offset budget in the design notes lies 26 to 31 % below the 30-sample sigma of the extracted core.
+     - ``mc_offset``: sigma 2.36 mV (ss_cold) and 2.58 mV (ss_hot), worst 7.18 mV.
      - fixed
    * - C2
      - Low-power offset twice as bad and no row on it (sigma 11.9 mV at ss_cold).
      - serious
      - Every stage-1 current, the bleed included, scales with range.
      - Row ``mc_offset_lp`` (``offset`` bench, 30 samples, ss_cold and ss_hot): sigma
-       1.93 and 2.12 mV, worst -4.37 mV.
+       2.05 and 2.21 mV, worst 6.20 mV.
      - fixed
    * - C3
      - The vcn follower ran on a difference of currents and starved (5 nA for one
