@@ -110,9 +110,9 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 everything that failed is on the pending list.
 
 The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-25) took 763 s to 821 s in each of its runs. Of that, the 607 runs of
+2026-12-25) took 734 s to 821 s over four runs. Of that, the 607 runs of
 `signoff run signoff/refbuf.toml` (the model bench once at each corner among them, about
-60 s each) took 716 s to 775 s, and
+60 s each) took 695 s to 775 s, and
 `signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its row and the layout fault)
 about 20 s. The slowest single runs were the `kick` decks at ff_hot, about 57 s each,
 whose 45 us record at a 2 ns step holds the load step long enough to settle. The mismatch
