@@ -9,7 +9,7 @@ typical: layout
 	signoff sim $(CONFIG) track --corner tt --samples 0
 	signoff sim $(CONFIG) stab --corner tt --samples 0
 
-test: pytest lub signoff
+test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,7 +20,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 layout:
 	$(LAYOUT_PYTHON) layout/amp_core.py
 
-# LU.b as the rule is written, which signoff's command benches cannot run on a GDS
+# LU.b as the rule is written, on its own; signoff/refbuf.toml runs the same measurement as a row
 lub: layout
 	$(LAYOUT_PYTHON) layout/lub.py build/amp_core.gds --cell amp_core --limit 20 --require
 
