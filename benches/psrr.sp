@@ -16,12 +16,11 @@ rsense load fb 0.2
 
 .options method=gear reltol=1e-4
 .control
-ac dec 20 100 1meg
-meas ac out_1k find vdb(load) at=1k
-meas ac out_100k find vdb(load) at=100k
-let psrr_1k = -out_1k
-let psrr_100k = -out_100k
-echo "psrr_1k_db = $&psrr_1k"
-echo "psrr_100k_db = $&psrr_100k"
+set wr_singlescale
+set wr_vecnames
+save v(load) v(vdd)
+ac dec 40 1 100meg
+let gain = v(load)/v(vdd)
+wrdata psrr.dat gain
 .endc
 .end
