@@ -72,6 +72,15 @@ def test_worst_at_band_edge(tmp_path, wrdata, bench):
     assert result.figures["psrr_worst_mhz"] == pytest.approx(0.1, rel=1e-9)
 
 
+def test_worst_at_band_top(tmp_path, wrdata, bench):
+    # Falling at 10 dB a decade above 1 MHz to the end of the sweep, which runs on past 100 MHz
+    path = write(wrdata, tmp_path / "psrr.dat", [(0.9, 70.0), (1e6, 30.0), (110e6, 30 - 10 * np.log10(110))])
+    result = bench("psrr.py", path)
+    assert result.code == 0, result.stderr
+    assert result.figures["psrr_worst_db"] == pytest.approx(10.0, abs=1e-6)
+    assert result.figures["psrr_worst_mhz"] == pytest.approx(100.0, rel=1e-9)
+
+
 def test_sign(tmp_path, wrdata, bench):
     # An output that moves more than the supply has a negative PSRR
     path = write(wrdata, tmp_path / "psrr.dat", [(0.9, -6.0), (110e6, -6.0)])
