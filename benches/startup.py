@@ -1,6 +1,8 @@
-"""Time for the output to settle after the supply ramp, and the state reached at the end."""
+"""Settling time after the supply ramp, the state at the end, and the peaks of the output and the supply current."""
 
 import argparse
+
+import numpy as np
 
 import waveform
 from waveform import MeasureError
@@ -8,7 +10,7 @@ from waveform import MeasureError
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file of time, out, inp, iref_ua")
+    parser.add_argument("data", help="wrdata file of time, out, inp, iref_ua, idd_ua")
     parser.add_argument("--ramp-end", metavar="T", type=waveform.spice_number, required=True,
                         help="end of the supply ramp")
     parser.add_argument("--iref-min", metavar="UA", type=float, default=2.0,
@@ -20,7 +22,7 @@ def main():
     options = parser.parse_args()
 
     def measure():
-        time, out, inp, iref = waveform.read_columns(options.data, 4)
+        time, out, inp, iref, idd = waveform.read_columns(options.data, 5)
         ramp_end, end = options.ramp_end, time[-1]
         if end <= ramp_end:
             raise MeasureError(f"{options.data}: the record ends at {end:g} s, "
@@ -43,7 +45,14 @@ def main():
             raise MeasureError(f"iref ends at {iref[-1]:.4g} uA, below {options.iref_min:g} uA, "
                                "so the reference has not started")
 
-        return [("t_ready_us", ready * 1e6), ("startup_err_mv", error * 1e3), ("iref_ua", iref[-1])], []
+        # Peaks over the whole record, which starts with the ramp
+        overshoot = float(np.max(out - inp))
+        idd_peak = float(np.max(idd))
+        if idd_peak <= 0:
+            raise MeasureError(f"{options.data}: the supply current is never positive, so its sign or column is wrong")
+
+        return [("t_ready_us", ready * 1e6), ("startup_err_mv", error * 1e3), ("iref_ua", iref[-1]),
+                ("startup_peak_mv", overshoot * 1e3), ("idd_peak_ua", idd_peak)], []
 
     waveform.run(measure)
 

@@ -1,6 +1,6 @@
 refbuf startup: supply ramp from the unpowered state
 .include cells/refbuf.spice
-.param speed=1 tramp=1m
+.param speed=1 tramp=1m cload=1n
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vrs rgs 0 pwl(0 0 {tramp} {speed*vdd})
@@ -10,7 +10,7 @@ rin ins inp 1k
 
 xbuf vdd 0 inp fb out range refbuf
 rwire out load 0.2
-cl load 0 1n
+cl load 0 {cload}
 rsense load fb 0.2
 
 .csparam tstop={tramp+200u}
@@ -19,9 +19,10 @@ rsense load fb 0.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(load) v(inp) @n.xbuf.xref.xn_out.nsg13_lv_nmos[ids]
+save v(load) v(inp) @n.xbuf.xref.xn_out.nsg13_lv_nmos[ids] i(vdd)
 tran $&tmax $&tstop 0 $&tmax uic
 let iref_ua = 1e6*@n.xbuf.xref.xn_out.nsg13_lv_nmos[ids]
-wrdata startup.dat v(load) v(inp) iref_ua
+let idd_ua = -1e6*i(vdd)
+wrdata startup.dat v(load) v(inp) iref_ua idd_ua
 .endc
 .end

@@ -77,7 +77,7 @@ def startup(runs, out):
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), dpi=DPI)
     for side, ramp, scale, unit, end in ((axes[0], "1u", 1e6, "us", 30e-6), (axes[1], "1m", 1e3, "ms", 1.2e-3)):
         path = Path(runs) / "spec" / "startup" / f"tt_speed_1_tramp_{ramp}" / "startup.dat"
-        time, load, inp, _ = waveform.read_columns(path, 4)
+        time, load, inp, _, _ = waveform.read_columns(path, 5)
         keep = time <= end
         time, load, inp = time[keep], load[keep], inp[keep]
         side.plot(time * scale, load, label="out")
