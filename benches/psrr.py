@@ -32,7 +32,7 @@ def main():
         if np.any(gain == 0):
             raise MeasureError(f"{options.data}: out / vdd is exactly zero at some frequency")
 
-        # Sweep must span the whole band, allowing for rounding in the printed frequencies
+        # Sweep span, with room for rounding in the printed frequencies
         if not (frequency[0] <= SWEEP[0] * (1 + 1e-6) and frequency[-1] >= SWEEP[1] * (1 - 1e-6)):
             raise MeasureError(f"{options.data}: the sweep runs from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
                                f"not over {SWEEP[0]:g} Hz to {SWEEP[1]:g} Hz")
@@ -44,7 +44,7 @@ def main():
         psrr = -20 * np.log10(gain)
         figures = [(name, rejection_at(frequency, psrr, at)) for name, at in SPOTS]
 
-        # Worst over the band, its two ends interpolated as candidates of their own
+        # Worst over the band, with its two ends interpolated
         low, high = WORST_BAND
         inside = (frequency > low) & (frequency < high)
         band_f = np.concatenate(([low], frequency[inside], [high]))

@@ -66,7 +66,7 @@ def main():
             if np.count_nonzero(keep) < 10:
                 raise MeasureError(f"{options.data}: fewer than 10 samples in the {name} segment")
 
-        # Supply steps, each of the given size and at its given time
+        # Supply steps
         levels = [waveform.tail_mean(time[keep], supply[keep], 0.02) for _, keep, _, _ in segments]
         halves = [time < 0.5 * (up_at + down_at), time >= 0.5 * (up_at + down_at)]
         for name, (low, high), half, at, sign in [("up", levels[0:2], halves[0], up_at, 1),
@@ -80,7 +80,7 @@ def main():
                 raise MeasureError(f"{name}: the supply edge passes halfway at {crossing:g} s, "
                                    f"outside {at:g} s to {at + options.edge:g} s")
 
-        # Settled output of each segment; the line must have settled before the first edge too
+        # Settled output of each segment, the one before the first edge included
         finals, exits = [], []
         for name, keep, first, last in segments:
             final, exit_time = settled(time[keep], out[keep], first, last, options.band, name)
@@ -90,7 +90,7 @@ def main():
             finals.append(final)
             exits.append(exit_time)
 
-        # Peak from the level settled before the edge, recovery to the level settled after it
+        # Peak from the level before the edge, recovery to the level after it
         edges = []
         for index, (_, keep, first, _) in enumerate(segments[1:], 1):
             offset = out[keep] - finals[index - 1]

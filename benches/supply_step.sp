@@ -2,8 +2,8 @@ refbuf supply_step: 20 mV supply steps with 100 ns edges, up and back down
 .include cells/refbuf.spice
 .param speed=1 cload=1n
 
-* 20 mV up at 1 us and back down at 9 us; the 1 ohm stands for the supply's own source
-* impedance, so the pin also sags with the buffer's current
+* 20 mV up at 1 us and back down at 9 us. The 1 ohm stands for the supply's own source
+* impedance, so the pin also sags with the buffer's current.
 vsup sup 0 pwl(0 {vdd} 1u {vdd} 1.1u {vdd+20m} 9u {vdd+20m} 9.1u {vdd})
 rsup sup vdd 1
 

@@ -6,8 +6,8 @@ NAMES = ["frequency", "gain", "gain"]
 # 30 points a decade from 0.9 Hz to 110 MHz, so that 1 kHz and 100 kHz fall between samples
 FREQUENCY = np.logspace(np.log10(0.9), np.log10(110e6), 243)
 
-# PSRR in dB, straight in log frequency between knots: flat to 100 Hz, 20 dB a decade down
-# past 100 kHz, then up again to 12 dB
+# PSRR in dB, straight in log frequency between knots. It is flat to 100 Hz, falls at 20 dB a
+# decade to past 100 kHz and rises again to 12 dB.
 SLOPE = [(0.9, 70.0), (100.0, 70.0), (150e3, 10.0 - 20 * np.log10(1.5)), (250e3, 12.0)]
 
 

@@ -36,16 +36,16 @@ def write(wrdata, path, columns):
 
 
 def test_exponential_excursions(tmp_path, wrdata, bench):
-    # The level sits 0.4 mV higher between the edges: peaks count from the level before each edge,
-    # recoveries to the level after it
+    # The level sits 0.4 mV higher between the edges. Peaks count from the level before each
+    # edge and recoveries to the level after it.
     path = write(wrdata, tmp_path / "supply_step.dat", record((3e-3, 1e-6), (-2e-3, 0.5e-6), shift=0.4e-3))
     result = bench("supply_step.py", path, *ARGUMENTS)
     assert result.code == 0, result.stderr
     assert set(result.figures) == {"step_peak_mv", "step_recover_us", "peak_up_mv", "peak_down_mv",
                                    "recover_up_us", "recover_down_us"}
 
-    # An exponential of peak p stays within the band b once exp(-t/tau) < b/p; the down peak
-    # counts from a level that still holds 1 uV of the up excursion
+    # An exponential of peak p stays within the band b once exp(-t/tau) < b/p. The down peak
+    # counts from a level that still holds 1 uV of the up excursion.
     assert result.figures["peak_up_mv"] == pytest.approx(3.4, abs=1e-6)
     assert result.figures["peak_down_mv"] == pytest.approx(-2.4, abs=2e-3)
     assert result.figures["recover_up_us"] == pytest.approx(1 * math.log(3 / 0.6), rel=0.01)
