@@ -1,5 +1,5 @@
 * refbuf amplifier core: three stages with hybrid cascode feedforward compensation
-.subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2
+.subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2 range
 
 * stage 1 tail
 * 13.4u/2u copies the whole master current, two 6.7u fingers keep it out of strong inversion
@@ -46,6 +46,12 @@ xcc2e out f cap_cmim w=13.8u l=13.8u
 xcc2f out f cap_cmim w=13.8u l=13.8u
 xcc2g out f cap_cmim w=13.8u l=13.8u
 
+* supply cancellation
+* V1 follows vdd to hold the output current, so the out-to-V1 capacitor and V1's own
+* capacitance pull a current from V1 on a supply step. 0.8 pF from vdd into f returns it
+* through xm8 with the opposite sign.
+xcs  vdd  f   cap_cmim w=22.8u l=22.8u
+
 * cascode gate replica
 * A flipped voltage follower copies t at tr. The follower xm1r carries only its own
 * source current, and the shunt xm0r takes the string current whatever it is.
@@ -57,16 +63,17 @@ xm1r x    inp   tr  vss sg13_lv_nmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.0
 xm0r tr   x     vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.15 pF on the follower loop's high-impedance node
 xcx  x    vss cap_cmim w=10u l=10u
-* 0.5 pF holds the cascode gates still above a few hundred kHz. Without it the extracted
-* coupling into vcn made the follower loop and the cascodes ring near 8 MHz.
-xcn  vcn  vss cap_cmim w=18.3u l=18.3u
+* 1.25 pF holds the cascode gates still above a few hundred kHz. With 0.5 pF the extracted
+* coupling into vcn made the follower loop and the cascodes ring near 8 MHz, and the supply
+* still reached f through the replica's sources.
+xcn  vcn  vss cap_cmim w=28.9u l=28.9u
 * string: xm7r at half the cascodes' density, the resistor sets the pair's drain-source voltage
 xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xm7r vcn  vcn   nr  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2u/2u copies iref into the resistor alone, so its drop does not move with range
 xmrp nr   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 180 squares in four stripes, the reference resistor's width, so iref*R tracks the saturation voltage
-xrr  nr   tr vss rppd w=1u l=44.05u b=3
+* 162 squares in four stripes, the reference resistor's width, so iref*R tracks the saturation voltage
+xrr  nr   tr vss rppd w=1u l=39.5u b=3
 
 * stage 2
 * 4.8u/0.3u, a twelfth of the output PMOS, inverting gain from V1
@@ -86,6 +93,14 @@ xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * stage, which rang near 8 MHz at 200 pF in low-power speed while the loop broken at fb
 * still showed 19 dB of gain margin
 xcm  out  v1  cap_cmim w=16u l=16u
+* Low-power damping of the same loop at 200 pF, where it crosses near 5 MHz, above the
+* cascode poles. 1.5 pF in series with 68 kohm from V1 to vdd makes V1 resistive there; the
+* switch opens it in fast speed, where it would cost gain-bandwidth.
+xcd  v1   nd  cap_cmim w=31.6u l=31.6u
+* 268 squares in four stripes
+xrd  nd   nk  vss rppd w=0.5u l=33u b=3
+* 1u/0.13u, a few kohm against the resistor; on while range is low
+xmsd nk   range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 56u/0.3u in ten fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
 xmop out  v1    vdd vdd sg13_lv_pmos w=56u l=0.3u ng=10 as=12.3p ad=10.6p ps=71.6u pd=59.8u
 * 20u/0.5u pulls as hard as the PMOS pushes at the quiescent point

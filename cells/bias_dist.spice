@@ -49,11 +49,20 @@ xmnd  vbn    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 * vcp = vdd - iref*R - Vsg of a diode. The resistor carries a constant copy of iref (xmcs)
 * besides the diode's scaled current, so the mirror's drain-source voltage does not move
 * with range.
-* 80 squares, the reference resistor's width
-xrcp  vdd    ycp   vss rppd w=1u l=80u b=0
+* 82 squares, the reference resistor's width
+xrcp  vdd    ycp   vss rppd w=1u l=82u b=0
 xmcs  ycp    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/2u diode, denser and longer than the cascodes: its larger Vsg takes the place of
 * resistor drop that would grow too fast with temperature. 2.68u/2u sink of 0.2 master.
-xmcc  vcp    vcp   ycp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcn  vcp    vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u
+xmcc  vcpd   vcpd  ycp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcn  vcpd   vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u
+
+* PMOS cascode gate filter
+* vcp follows vdd at DC, which the mirror's headroom needs, and vss above 100 kHz. Tied to
+* vdd, the cascode sources followed the supply and CC1 carried it into V1, which passed half
+* of every supply step to the line. A MOS capacitor leaked 55 nA through the resistor at
+* 85 C, so the capacitor is a cap_cmim.
+* 2 Mohm of rhigh in twelve 50 um stripes and 0.75 pF, 1.5 us
+xrcf  vcpd   vcp   vss rhigh w=0.5u l=50u b=11
+xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
 .ends

@@ -1,23 +1,36 @@
 * refbuf bias reference: constant-gm beta multiplier with a start-up circuit
 .subckt bias_ref vdd vss iref
 
-* PMOS mirror, L = 2u so that both branches copy well at different drain voltages
-xp_left  ngate pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp_right pgate pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS mirror
+* 16u/4u in 4u fingers: long for a high output resistance, wide so that its Vsg leaves the
+* wide devices' cascode its drain-source voltage at 1.08 V
+xp_left  ngate pgate vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=3.4p ad=2.4p ps=23.4u pd=14.4u
+xp_right pgate pgate vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=3.4p ad=2.4p ps=23.4u pd=14.4u
 
 * NMOS pair, one unit against four
 * 16u/2u in 4u fingers keeps a unit in weak inversion at 5 uA, so iref*R stays near nUT ln4
 xn_unit  ngate ngate vss    vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xn_wide1 pgate ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xn_wide2 pgate ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xn_wide3 pgate ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xn_wide4 pgate ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_wide1 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_wide2 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_wide3 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_wide4 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* degeneration, 57 squares give 5 uA at tt
-xr_source source vss vss rppd w=1u l=57u b=0
+* degeneration, 43 squares give 4.4 uA at tt
+xr_source source vss vss rppd w=1u l=43u b=0
 
-* output sink, a copy of the unit
-xn_out iref ngate vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* NMOS cascodes
+* Without them the wide devices and the output copy took the supply on their drains, and iref
+* moved by 84 %/V of vdd, which every stage current followed. Their gate ngc comes from a
+* copy of the branch current into two stacked unit diodes, outside the loop, because a
+* diode stacked inside it kept ngspice's operating point from converging at ss_cold.
+xn_wcas  pgate ngc   w      vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xp_bias  ngc   pgate vdd    vdd sg13_lv_pmos w=16u l=4u ng=4 as=3.4p ad=2.4p ps=23.4u pd=14.4u
+xn_stack ngc   ngc   stack  vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_base  stack stack vss    vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* output sink, a cascoded copy of the unit
+xn_ocas  iref  ngc   drain  vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn_out   drain ngate vss    vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * start-up
 * 0.3u/40u pull-up, long so that it draws under 0.5 uA at every corner once the reference runs

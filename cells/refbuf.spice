@@ -2,7 +2,7 @@
 .subckt refbuf vdd vss inp fb out range
 xref  vdd vss iref bias_ref
 xdist vdd vss iref range vtail vbleed vcp vb2 bias_dist
-xcore vdd vss inp fb out vtail vbleed iref vcp vb2 amp_core
+xcore vdd vss inp fb out vtail vbleed iref vcp vb2 range amp_core
 
 * estimated wire loads of the bias nets
 cw1 vtail  vss 20f
