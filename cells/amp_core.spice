@@ -1,5 +1,5 @@
 * refbuf amplifier core: three stages with hybrid cascode feedforward compensation
-.subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2 range
+.subckt amp_core vdd vss inp fb out vtail vbleed vbp vcp vb2 range_slow ready
 
 * stage 1 tail
 * 13.4u/2u copies the whole master current, two 6.7u fingers keep it out of strong inversion
@@ -49,8 +49,9 @@ xcc2g out f cap_cmim w=13.8u l=13.8u
 * supply cancellation
 * V1 follows vdd to hold the output current, so the out-to-V1 capacitor and V1's own
 * capacitance pull a current from V1 on a supply step. 0.8 pF from vdd into f returns it
-* through xm8 with the opposite sign.
-xcs  vdd  f   cap_cmim w=22.8u l=22.8u
+* through xm8 with the opposite sign. The bottom plate is on vdd, so that its own
+* capacitance to the substrate stays off f.
+xcs  f    vdd  cap_cmim w=22.8u l=22.8u
 
 * cascode gate replica
 * A flipped voltage follower copies t at tr. The follower xm1r carries only its own
@@ -89,18 +90,22 @@ xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u
 xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
+* 1u/0.5u holds V1 near vdd while ready is low at power-up, and leaks at most 0.3 nA once off
+xmh  v1   ready vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.39 pF from out to V1 damps the local loop that CC1 and CC2 close through the output
 * stage, which rang near 8 MHz at 200 pF in low-power speed while the loop broken at fb
 * still showed 19 dB of gain margin
 xcm  out  v1  cap_cmim w=16u l=16u
 * Low-power damping of the same loop at 200 pF, where it crosses near 5 MHz, above the
-* cascode poles. 1.5 pF in series with 68 kohm from V1 to vdd makes V1 resistive there; the
-* switch opens it in fast speed, where it would cost gain-bandwidth.
-xcd  v1   nd  cap_cmim w=31.6u l=31.6u
-* 268 squares in four stripes
-xrd  nd   nk  vss rppd w=0.5u l=33u b=3
-* 1u/0.13u, a few kohm against the resistor; on while range is low
-xmsd nk   range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode poles. 0.29 pF in series with 33 kohm from V1 to vdd makes V1 resistive there; the
+* switch opens it in fast speed, where it would cost gain-bandwidth. A larger capacitor damps
+* more but costs phase margin at 1 nF and lengthens the recovery from a burst (0.7 pF: 44 deg
+* at ff_cold and 0.83 us at ss_hot, low power, 1 nF).
+xcd  v1   nd  cap_cmim w=14u l=14u
+* 128 squares in four stripes
+xrd  nd   nk  vss rppd w=0.5u l=16u b=3
+* 1u/0.13u, a few kohm against the resistor; on while range_slow is low
+xmsd nk   range_slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 56u/0.3u in ten fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
 xmop out  v1    vdd vdd sg13_lv_pmos w=56u l=0.3u ng=10 as=12.3p ad=10.6p ps=71.6u pd=59.8u
 * 20u/0.5u pulls as hard as the PMOS pushes at the quiescent point

@@ -1,5 +1,5 @@
 * refbuf bias distribution: master current of one or four units, switched by range
-.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2
+.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready
 
 * reference input
 * 2u/2u diode for iref, also the gate of the constant PMOS sources in amp_core
@@ -29,6 +29,17 @@ xrsw  rangeb gsw    vss rppd w=0.5u l=97u b=29
 * low-power speed
 xcsw1 gsw    vdd    cap_cmim w=40.8u l=40.8u
 xcsw2 gsw    vdd    cap_cmim w=40.8u l=40.8u
+
+* slow copy of range
+* range_slow rises early in the fade to fast speed and falls late in the fade back to low
+* power, when gsw passes the pull-up's threshold, so amp_core's low-power damping switch
+* closes while V1 is already near its low-power level. It draws 0.17 uA in fast speed only.
+* 0.5u/0.5u pull-up, 0.3u/16u sink of 1/27 of the vbn diode's current
+xmrsp range_slow gsw  vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrsn range_slow vbn  vss vss sg13_lv_nmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.2 pF so that the sink takes about a microsecond to close the switch, which spreads the
+* charge left on the damping capacitor from fast speed
+xcrs  range_slow vss  cap_cmim w=12u l=12u
 
 * scaled PMOS bias
 * 8u/2u copies 0.6 of the master into the 2u/2u diode vb2
@@ -65,4 +76,20 @@ xmcn  vcpd   vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps
 * 2 Mohm of rhigh in twelve 50 um stripes and 0.75 pF, 1.5 us
 xrcf  vcpd   vcp   vss rhigh w=0.5u l=50u b=11
 xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
+
+* bias ready
+* ready holds the output stage off in amp_core until the master current runs, and then rises
+* slowly, because the cascode gate vcn settles about 2 us after the master current at tt
+* (0.5 pF charged by 0.14 master). The pull-up is the only current drawn once the buffer runs.
+* 0.15u/60u pull-up, 50 to 175 nA over the corners
+xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 6.7u/2u, one finger of the master diode, so half the master current overpowers the pull-up
+xmrds starved vtail   vss vss sg13_lv_nmos w=6.7u l=2u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
+* 0.3u/0.13u clears ready while the master current is absent
+xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15u/8u copies about 1 % of the master current from vb2 (21 nA at tt), so ready rises at
+* 0.26 V/us at tt and the hold lets go 1.6 to 7.9 us after the master current arrives
+xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 55 fF, about 80 fF on ready with the hold device's gate and the wire
+xcrd  ready   vss     cap_cmim w=6u l=6u
 .ends

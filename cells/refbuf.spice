@@ -1,8 +1,8 @@
 * refbuf top cell: wiring only
 .subckt refbuf vdd vss inp fb out range
 xref  vdd vss iref bias_ref
-xdist vdd vss iref range vtail vbleed vcp vb2 bias_dist
-xcore vdd vss inp fb out vtail vbleed iref vcp vb2 range amp_core
+xdist vdd vss iref range vtail vbleed vcp vb2 range_slow ready bias_dist
+xcore vdd vss inp fb out vtail vbleed iref vcp vb2 range_slow ready amp_core
 
 * estimated wire loads of the bias nets
 cw1 vtail  vss 20f
@@ -10,4 +10,6 @@ cw2 vbleed vss 20f
 cw3 iref   vss 20f
 cw4 vcp    vss 20f
 cw5 vb2    vss 20f
+cw6 range_slow vss 20f
+cw7 ready  vss 20f
 .ends
