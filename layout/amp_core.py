@@ -58,8 +58,10 @@ ROWS = {
               ["t", "b", "f", "inp", "fb", "vss", "x", "tr", "vcn", "nr"]),
     "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12"], ["xmon"]],
               ["vss", "b", "f", "t", "vtail", "vbleed", "vcn", "d", "v1", "n9", "v2", "out"]),
-    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xm13", "xm14"], ["xmrp"], ["xmrf", "xmrs"]],
-              ["vdd", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr"]),
+    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xm13", "xm14"], ["xmrp"], ["xmrf", "xmrs"],
+                         ["xmsd"], ["xmh"]],
+              ["vdd", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr",
+               "nk", "range_slow", "ready"]),
     "p2": Row("p2", -1, [MIRROR], ["vdd", "c", "e", "d"], shared=True),
 }
 
@@ -69,13 +71,17 @@ CAP_UNITS = {"A": "xcc1", "B": "xcc2"}
 PLATE_TRACK = {"A": "e", "B": "f", "D": "out"}
 CAP_SPACE = 0.6
 CAP_ROW_GAP = 2.4
-CAP_TRACKS = ["e", "f", "out", "nr", "tr"]
+CAP_TRACKS = ["e", "f", "out", "nr", "tr", "v1", "vdd", "nd", "nk"]
 
-# xrr in four stripes
+# Right of the array, on the same channel: the supply cancellation and the low-power damping;
+# a capacitor's two tracks lie two pitches apart, so that the vias onto its plates keep their space
+SIDE_CAPACITORS = ["xcs", "xcd"]
+
+# xrr and xrd in four stripes
 RESISTOR_BENDS = 3
 
 # Vertical M4 trunks that join a net's tracks in several channels
-TRUNKS = ["e", "f", "out", "nr", "tr", "vss", "x", "vdd", "t", "b", "vcn", "d", "v1", "n9", "v2", "c"]
+TRUNKS = ["e", "f", "out", "nr", "tr", "vss", "x", "vdd", "t", "b", "vcn", "d", "v1", "n9", "v2", "c", "nk"]
 TRUNK_PITCH = 0.8
 
 
@@ -362,6 +368,7 @@ class Drawing:
         top = y0 + (len(CAP_ARRAY) - 1) * pitch_y + size
         out_bottom = y0 - 0.6 - 0.9 - 0.82
         self.box(TOPMETAL1, x0 + 0.32, out_bottom, right - 0.32, top - 0.32)
+        return right
 
     def filter_capacitor(self, name, x0, top_channel, bottom_channel):
         """A capacitor right of x0, over the end of the channels that hold its nets, joined to them from its left side."""
@@ -392,8 +399,8 @@ class Drawing:
         self.track(bottom_channel, bottom_net, bottom_y, x0)
         return left + size + 0.6
 
-    def resistor(self, x0, y0):
-        device = self.devices["xrr"]
+    def resistor(self, name, x0, y0):
+        device = self.devices[name]
         width, length = microns(device.sizes["w"]), microns(device.sizes["l"])
         bends, space = int(device.sizes.get("b", "0")), microns(device.sizes.get("ps", "0.18u"))
         # LVS compares centre lines, so the stripes keep the schematic's
@@ -403,7 +410,7 @@ class Drawing:
         self.place(cell, x0, y0)
         pins = sorted(self.region(cell, METAL1).merged().each(), key=lambda box: box.bbox().left)
         if len(pins) != 2:
-            sys.exit(f"amp_core: the rppd PCell drew {len(pins)} terminals")
+            sys.exit(f"amp_core: the rppd PCell of {name} drew {len(pins)} terminals")
         for pin, net in zip(pins, device.nets[:2]):
             centre_point = pin.bbox().center()
             x, y = snap(x0 + centre_point.x * self.layout.dbu), snap(y0 + centre_point.y * self.layout.dbu)
@@ -486,8 +493,11 @@ def main():
     plate_bottom = snap(ntap_top + ntap_height + 1.2 + 0.7 + (len(CAP_TRACKS) - 1) * TRACK_PITCH)
     drawing.channels["caps"] = {net: plate_bottom - 0.7 - index * TRACK_PITCH for index, net in enumerate(CAP_TRACKS)}
     caps_bottom = plate_bottom + 0.6
-    resistor = drawing.resistor(x0 + 0.2, caps_bottom)
-    drawing.capacitors(x0 + resistor + 1.0, caps_bottom)
+    resistor = drawing.resistor("xrr", x0 + 0.2, caps_bottom)
+    right = drawing.capacitors(x0 + resistor + 1.0, caps_bottom)
+    for name in SIDE_CAPACITORS:
+        right = drawing.filter_capacitor(name, snap(right + 2.5), "caps", "caps")
+    drawing.resistor("xrd", snap(right + 1.0), caps_bottom)
 
     drawing.trunks(x0 + 0.4)
     drawing.label(ports)
