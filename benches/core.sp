@@ -23,7 +23,7 @@ xmin vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * PMOS cascode gate
 * the vcp branch of bias_dist, with an ideal 5 uA in place of its iref copy into the resistor
-xrcp vdd ycp 0 rppd w=1u l=82u b=0
+xrcp vdd ycp 0 rppd w=1u l=85u b=0
 icopy ycp 0 5u
 xmcc vcp vcp ycp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn vcp vtail 0 0 sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u

@@ -14,7 +14,9 @@ cl load 0 {cload}
 rsense load fb 0.2
 
 .csparam tstop={tramp+200u}
-.csparam tmax={min(tramp/200, 1u)}
+* 50 steps a ramp at most: 20 ns on the 1 us ramp moves the start-up peak by 0.2 mV and the
+* time by 0.01 us against 5 ns (ff_hot, extracted core), at a quarter of the run time
+.csparam tmax={min(tramp/50, 1u)}
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale

@@ -73,8 +73,8 @@ xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62
 xm7r vcn  vcn   nr  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2u/2u copies iref into the resistor alone, so its drop does not move with range
 xmrp nr   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 162 squares in four stripes, the reference resistor's width, so iref*R tracks the saturation voltage
-xrr  nr   tr vss rppd w=1u l=39.5u b=3
+* 169 squares in four stripes, the reference resistor's width, so iref*R tracks the saturation voltage
+xrr  nr   tr vss rppd w=1u l=41.2u b=3
 
 * stage 2
 * 4.8u/0.3u, a twelfth of the output PMOS, inverting gain from V1

@@ -60,8 +60,8 @@ xmnd  vbn    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 * vcp = vdd - iref*R - Vsg of a diode. The resistor carries a constant copy of iref (xmcs)
 * besides the diode's scaled current, so the mirror's drain-source voltage does not move
 * with range.
-* 82 squares, the reference resistor's width
-xrcp  vdd    ycp   vss rppd w=1u l=82u b=0
+* 85 squares, the reference resistor's width
+xrcp  vdd    ycp   vss rppd w=1u l=85u b=0
 xmcs  ycp    vbn   vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/2u diode, denser and longer than the cascodes: its larger Vsg takes the place of
 * resistor drop that would grow too fast with temperature. 2.68u/2u sink of 0.2 master.

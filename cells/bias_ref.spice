@@ -15,8 +15,8 @@ xn_wide2 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p p
 xn_wide3 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xn_wide4 w     ngate source vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* degeneration, 43 squares give 4.4 uA at tt
-xr_source source vss vss rppd w=1u l=43u b=0
+* degeneration, 45.2 squares give 4.2 uA at tt
+xr_source source vss vss rppd w=1u l=45.2u b=0
 
 * NMOS cascodes
 * Without them the wide devices and the output copy took the supply on their drains, and iref

@@ -13,10 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import waveform  # noqa: E402
 from waveform import spice_number  # noqa: E402
 
-# model nodes of amp_core, and the frequencies the admittances are read at
+# model nodes of amp_core, and the frequencies the admittances are read at. Capacitances are
+# read at 1 MHz, near the unity-gain frequency and well above the 0.1 MHz corner of the vcp
+# filter in bias_dist: at 100 kHz its 2 Mohm lets vcp follow e through xm6's gate
+# capacitance, and e then reads as a negative capacitance of several pF.
 NODES = ["e", "f", "v1", "v2", "out"]
 DRIVES = ["fb"] + NODES
-LOW, CAP, HIGH = 1e3, 1e5, 2e6
+LOW, CAP, HIGH = 1e3, 1e6, 2e6
 
 
 class BlockError(Exception):
