@@ -31,20 +31,21 @@ xm5  d    vcp   c   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1
 xm6  v1   vcp   e   vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * compensation
-* 13.8 um units of 0.29 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2
-xcc1a out e cap_cmim w=13.8u l=13.8u
-xcc1b out e cap_cmim w=13.8u l=13.8u
-xcc1c out e cap_cmim w=13.8u l=13.8u
-xcc1d out e cap_cmim w=13.8u l=13.8u
-xcc1e out e cap_cmim w=13.8u l=13.8u
-xcc1f out e cap_cmim w=13.8u l=13.8u
-xcc2a out f cap_cmim w=13.8u l=13.8u
-xcc2b out f cap_cmim w=13.8u l=13.8u
-xcc2c out f cap_cmim w=13.8u l=13.8u
-xcc2d out f cap_cmim w=13.8u l=13.8u
-xcc2e out f cap_cmim w=13.8u l=13.8u
-xcc2f out f cap_cmim w=13.8u l=13.8u
-xcc2g out f cap_cmim w=13.8u l=13.8u
+* 14.5 um units of 0.32 pF, six for CC1 and seven for CC2, so gm6/CC1 = gm8/CC2. With
+* 13.8 um units and xcs at f the extracted core rang after a 0.1 V step for one ring more.
+xcc1a out e cap_cmim w=14.5u l=14.5u
+xcc1b out e cap_cmim w=14.5u l=14.5u
+xcc1c out e cap_cmim w=14.5u l=14.5u
+xcc1d out e cap_cmim w=14.5u l=14.5u
+xcc1e out e cap_cmim w=14.5u l=14.5u
+xcc1f out e cap_cmim w=14.5u l=14.5u
+xcc2a out f cap_cmim w=14.5u l=14.5u
+xcc2b out f cap_cmim w=14.5u l=14.5u
+xcc2c out f cap_cmim w=14.5u l=14.5u
+xcc2d out f cap_cmim w=14.5u l=14.5u
+xcc2e out f cap_cmim w=14.5u l=14.5u
+xcc2f out f cap_cmim w=14.5u l=14.5u
+xcc2g out f cap_cmim w=14.5u l=14.5u
 
 * supply cancellation
 * V1 follows vdd to hold the output current, so the out-to-V1 capacitor and V1's own

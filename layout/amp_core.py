@@ -73,9 +73,11 @@ CAP_SPACE = 0.6
 CAP_ROW_GAP = 2.4
 CAP_TRACKS = ["e", "f", "out", "nr", "tr", "v1", "vdd", "nd", "nk"]
 
-# Right of the array, on the same channel: the supply cancellation and the low-power damping;
-# a capacitor's two tracks lie two pitches apart, so that the vias onto its plates keep their space
-SIDE_CAPACITORS = ["xcs", "xcd"]
+# Left of the array, on the same channel, so that the v1 and vdd tracks stay short (a v1 track
+# across the core's width added 40 fF to V1 and slowed the step's last ring): the low-power
+# damping and the supply cancellation. A capacitor's two tracks lie two pitches apart, so that
+# the vias onto its plates keep their space.
+SIDE_CAPACITORS = ["xcd", "xcs"]
 
 # xrr and xrd in four stripes
 RESISTOR_BENDS = 3
@@ -494,10 +496,12 @@ def main():
     drawing.channels["caps"] = {net: plate_bottom - 0.7 - index * TRACK_PITCH for index, net in enumerate(CAP_TRACKS)}
     caps_bottom = plate_bottom + 0.6
     resistor = drawing.resistor("xrr", x0 + 0.2, caps_bottom)
-    right = drawing.capacitors(x0 + resistor + 1.0, caps_bottom)
+    # the side capacitors' vias start past the trunks, whose Metal4 they would touch
+    right = max(x0 + resistor + 1.5, x0 + 0.4 + (len(TRUNKS) - 1) * TRUNK_PITCH + 1.0)
     for name in SIDE_CAPACITORS:
-        right = drawing.filter_capacitor(name, snap(right + 2.5), "caps", "caps")
-    drawing.resistor("xrd", snap(right + 1.0), caps_bottom)
+        right = drawing.filter_capacitor(name, snap(right), "caps", "caps") + 2.5
+    right += drawing.resistor("xrd", snap(right), caps_bottom) + 1.0
+    drawing.capacitors(snap(right), caps_bottom)
 
     drawing.trunks(x0 + 0.4)
     drawing.label(ports)
