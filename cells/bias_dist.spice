@@ -87,8 +87,8 @@ xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051
 xmrds starved vtail   vss vss sg13_lv_nmos w=6.7u l=2u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
 * 0.3u/0.13u clears ready while the master current is absent
 xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.15u/8u copies about 1 % of the master current from vb2 (21 nA at tt), so ready rises at
-* 0.26 V/us at tt and the hold lets go 1.6 to 7.9 us after the master current arrives
+* 0.15u/8u copies about 1 % of the master current from vb2, so ready crosses half the supply
+* 2.1 to 7.1 us after the start of a 1 us supply ramp (schematic, ff_cold to ss_cold)
 xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 55 fF, about 80 fF on ready with the hold device's gate and the wire
 xcrd  ready   vss     cap_cmim w=6u l=6u

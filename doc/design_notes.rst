@@ -224,25 +224,30 @@ Layout
 ------
 
 ``layout/amp_core.py`` draws the core from the kit's PCells (PNG in
-``doc/amp_core_layout.png``, 136 x 109 um). The pair is split into two units a side in an
+``doc/amp_core_layout.png``, 146.8 x 115.1 um, 16 900 um2). The pair is split into two units a side in an
 ABBA row with dummies, the follower xm1r beside it. The mirror is 32 two-finger units in an
 alternating row with a dummy at each end, the PMOS cascodes ABAB BABA, the NMOS cascodes
 ABBA. CC1 and CC2 form a 3 x 5 array of equal units with two dummies whose plates are both
 tied to ``out``. Each row has its own channel of Metal3 tracks, one a net, and Metal4
-trunks on the left join the channels. The three small capacitors (the follower loop, the
-vcn bypass and out-to-V1) sit right of the NMOS rows, which stretches the wells and ties
-to the core's full width. That area could be recovered by placing them beside the CC
-array.
+trunks on the left join the channels. The three small capacitors of the NMOS side (the
+follower loop, the vcn bypass and out-to-V1) sit right of the NMOS rows. The supply
+cancellation xcs, the low-power damping xcd and its resistor xrd sit left of the CC array
+on the array's channel, so that their v1 and vdd tracks stay short; the damping switch
+xmsd and the power-up hold xmh end the first PMOS row, whose channel carries ``nk``,
+``range_slow`` and ``ready``.
 
 The kit's deck finds no error (its density and antenna rules are not run by signoff) and
-LVS matches 42 devices. LU.b is also measured by ``layout/lub.py`` as the largest distance from
-any part of an N+ area in the P-well to a tie: 8.78 um. signoff's command benches must read
-the simulated netlist, so that measurement runs in ``make lub`` and the row is listed as a
-``tool:`` item. The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are judged by
-the kit's deck in ``signoff run``; we write no check of our own for them.
+LVS matches (``signoff run signoff/amp_core.toml``). LU.b is also measured by
+``layout/lub.py`` as the largest distance from any part of an N+ area in the P-well to a
+tie: 8.78 um. That measurement runs as the command bench ``lub_amp_core`` of
+``signoff/refbuf.toml`` with its own row (at most 20 um), since a command bench with no
+cell and ``no_corners`` in a configuration of kind models does not read the simulated
+netlist. The kit deck's own LU.b stays a ``tool:`` row in ``signoff/pending``, because the
+deck is weaker than the rule. The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+are judged by the kit's deck in ``signoff run``; we write no check of our own for them.
 
-The schematic's xrr reads ``l=44.05u b=3``, four stripes as drawn. The rppd model's
-length is (b+1)l plus the bends, so this is exactly the 180 squares of the design.
+The rppd model's length is (b+1)l plus the bends, and LVS compares it with the drawn
+stripes, so the schematic's ``l`` with ``b=3`` is the stripe length as drawn.
 
 Crossings
 ---------
