@@ -64,8 +64,8 @@ give up at inp = 0.55 V, and costs gm1 per microampere.
 The cascode gates are set from iref times a resistor. The reference now runs its NMOS pair
 in weak inversion (16u/2u units), so iref*R is close to nUT ln4 times a resistor ratio and
 follows the weak-inversion saturation voltages with temperature. vcn comes from the replica
-described below with a 180-square resistor, vcp from an 80-square resistor in series with a
-4u/2u PMOS diode in bias_dist. Each resistor carries a constant copy of iref besides a
+described below with a 169-square resistor, vcp from an 85-square resistor in series with a
+4u/2u PMOS diode in bias_dist, filtered to vss (A steadier line, below). Each resistor carries a constant copy of iref besides a
 scaled current, so its drop does not move with ``range``.
 
 Headroom, judged per device
@@ -82,13 +82,18 @@ There Vsg3 = Vsd3 + Vsd5, and at ff_hot in low-power speed Vsg3 is about 0.21 V 
 two saturation voltages add to 0.27 V, so xm5 cannot be saturated at that corner with a
 weak-inversion mirror, and a stronger mirror would not fit the ``fb`` column at ss_hot.
 xm5 in triode only moves the mirror's drain voltage against xm4's, which shows as the
-systematic error of the ``func`` row (-1.70 mV at ff_hot).
+systematic error of the ``func`` row (-1.27 mV at ff_hot).
 
-In the CI run the least margin is 0.53 mV (ff_hot, xm6), with 0.97 mV at ss_cold (xm4) and
-2.78 mV at ss_hot (xm8). The three bind together: the vcp resistor trades xm4 at ss_cold
-against xm6 at ff_hot, and the output PMOS width trades xm8 at ss_hot against xm6 at
-ff_hot. The ``a0`` row shows that the stack keeps its gain everywhere, with the loop gain
-at 10 Hz between 82.1 and 92.1 dB (a device in triode would cost its intrinsic gain, 15 dB
+In the CI run the least margin is 4.73 mV (ss_hot, the tail xm0 in fast speed at inp
+0.55 V), with 6.74 mV at ss_cold (xm4) and 17.7 mV at ff_hot (xm6). They bind together: the
+reference resistor trades the tail at ss_hot against the mirror at ss_cold, the vcn
+resistor trades the pair (xm2) against the NMOS cascode (xm8) at ss_hot, and the vcp
+resistor trades xm4 at ss_cold against xm6 at ff_hot. These were retuned on the extracted
+core (reference resistor 45.2 squares, vcn resistor 41.2 um stripes, vcp resistor 85
+squares), since the pair's Vgs reads about 9.5 mV higher there than on the schematic
+(the tail's margin was 8.3 mV on the schematic and -1.2 mV extracted at ss_hot before the
+retune). The ``a0`` row shows that the stack keeps its gain everywhere, with the loop gain
+at 10 Hz between 81.5 and 91.6 dB (a device in triode would cost its intrinsic gain, 15 dB
 or more). The limit of 75 dB sits between the two.
 
 Offset
@@ -116,36 +121,35 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 2.36
+     - 1.84
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 2.58
+     - 2.09
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 2.05
+     - 1.50
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 2.21
+     - 1.66
 
 The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
-levels) and the 60 low-power ones. It lies 26 to 31 % above the budget. The extracted core
-draws one mismatch a finger (the mirror is 32 devices a side), so its samples are not the
-schematic's, and a sigma from 30 samples is itself uncertain by about 13 %. The samples
-changed when the range switch's RC went into bias_dist, although no device of the budget
-did. We take it that the new devices shifted the seeded draws, which was not checked.
-Before the RC the extracted core gave 2.28, 2.56, 1.93 and 2.12 mV, and the schematic 1.85, 2.12, 1.60 and
-1.77 mV (``signoff sim --schematic``, not rerun since), within 5 % of the budget. The worst
-of the fast-speed errors is now 7.18 mV (ss_hot, sample 6) and of the low-power errors
-6.20 mV (the same sample), against -5.39 and -4.37 mV before the RC.
+levels) and the 60 low-power ones. It now lies within 4 % of the budget (an earlier CI run,
+before this version's bias retune, read 2.36, 2.58, 2.05 and 2.21 mV, 26 to 31 % above it).
+The extracted core draws one mismatch a finger (the mirror is 32 devices a side), so its
+samples are not the schematic's, and a sigma from 30 samples is itself uncertain by about
+13 %. The seeded draws change whenever devices are added to the netlist, so the samples of
+this run are not those of the earlier one; how much of the change is the draw and how much
+the lower bias currents was not separated. The worst of the fast-speed errors is now
+4.95 mV (ss_hot) and of the low-power errors 3.99 mV (ss_hot).
 
 The first circuit had a sigma of 5.9 mV because its mirror ran at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
@@ -193,19 +197,19 @@ HCFC ratio and gain-bandwidth
 -----------------------------
 
 gm6 is 0.85 to 0.95 of gm8 over the corners, so CC1 is six and CC2 seven units of the same
-13.8 um cap_cmim, drawn in one array. The ``hcfc`` bench reads the ratio from node
+14.5 um cap_cmim, drawn in one array. The ``hcfc`` bench reads the ratio from node
 voltages: with ``out`` driven through 1 F and inp, fb and V1 held, CC1 and CC2 inject
 j w CC vout into e and f, which see their cascodes' source admittance, so
 Im v(f) / Im v(e) at 100 kHz is (gmC1/CC1)/(gmC2/CC2). The same bench gives gmC/gm1 from
 v(b) - v(f) with the signal at fb. A scratch run against device probes at tt agreed with
-(gm + gmb + gds)/CC within 0.5 %, about 2 % above gm/CC alone. The CI run reads 1.13 to
-1.20. The row's band, 0.8 to 1.25, follows from settling: a mismatch leaves a pole-zero
+(gm + gmb + gds)/CC within 0.5 %, about 2 % above gm/CC alone. The CI run reads 0.957 to
+1.152. The row's band, 0.8 to 1.25, follows from settling: a mismatch leaves a pole-zero
 doublet near gmC/CC (about 6 MHz), whose residue is about the relative mismatch, and even
 a 25 % residue decays to 0.1 % of the step in about 0.15 us, against 6 us allowed.
 
-The gain-bandwidth is gm1/(CC1 + CC2), about 3.7 pF in all. In the CI run it is 0.651 MHz
-at the worst corner in fast speed (ss_hot) and 0.310 MHz at low power. The spread between
-corners (0.65 to 1.41 MHz) comes mostly from iref, which follows T/R.
+The gain-bandwidth is gm1/(CC1 + CC2), about 4.1 pF in all. In the CI run it is 0.602 MHz
+at the worst corner in fast speed (ss_hot) and 0.285 MHz at low power. The spread between
+corners (0.60 to 1.09 MHz) comes mostly from iref, which follows T/R.
 
 Inner loop and the load-step row
 --------------------------------
@@ -216,9 +220,138 @@ output stage, whose crossover is about gm_out CC/(C_V1 CL). On the extracted cor
 extracted core, run before the fix) while the loop gain showed 19 dB of gain margin, and
 the 1 pC kick's ``ring_ratio`` read 2e-6 because the ringing was over before its window.
 The fix is a 0.39 pF capacitor from ``out`` to V1, which damps that loop. It costs about
-8 % of gain-bandwidth, so the CC units went from 14.5 um to 13.8 um. The ``overshoot`` row
-(at most 25 %, the overshoot of a second-order response at about 45 degrees of phase
-margin) now reads at most 4.1 % (ff_hot, 1 nF, fast speed).
+8 % of gain-bandwidth, so the CC units went from 14.5 um to 13.8 um, and in this version
+back to 14.5 um (A steadier line, below). The ``overshoot`` row (at most 25 %, the
+overshoot of a second-order response at about 45 degrees of phase margin) now reads at
+most 2.6 % (ff_hot, 1 nF, low power).
+
+A steadier line: supply rejection and supply steps
+--------------------------------------------------
+
+The supply reached the line mainly through CC1. Its plate e is the source of xm6, at
+vcp + Vsg6, and vcp was derived from vdd, so e followed vdd and CC1 pulled
+s(CC1 + Cm) v out of V1. The open loop then passed about (CC1 + Cm)/(CC1 + CC2 + Cm) =
+0.51 of the supply to the line (-5.8 dB), and near the unity-gain frequency the loop no
+longer took it out. A capacitor from V1 to vdd does not cut this path: it carries no
+current while V1 follows vdd and only lowers the non-dominant pole. Four changes, in the
+order of their share:
+
+- **vcp held to vss above 0.1 MHz.** The diode node of the vcp branch in bias_dist is now
+  ``vcpd``, and vcp is taken from it through 2 Mohm of rhigh (xrcf) into 0.75 pF of
+  cap_cmim (xccf), 1.5 us. At DC vcp is the same voltage as before, so the mirror keeps
+  its saturation margin from 1.08 to 1.32 V (the ``headroom`` row); above the filter's
+  corner e is ground-referenced and CC1 no longer pulls current out of V1. A MOS
+  capacitor of the same value leaked 55 nA through its gate at 85 C, which would move vcp
+  by 0.1 V through 2 Mohm, so the capacitor is a cap_cmim.
+- **The supply's current into V1 returned at f.** V1 must follow vdd to hold the output
+  PMOS's current, so Cm (out to V1) and V1's own capacitance still draw s C v from V1 on
+  a supply change. xcs, 0.8 pF from vdd into f, injects a current that reaches V1 through
+  xm8 with the opposite sign. Its bottom plate is on vdd, so its own capacitance to the
+  substrate stays off f. The trial in the plan used 2.2 pF with vcp still supply-referenced;
+  with vcp filtered, 0.8 pF was chosen in scratch AC runs on copies of the extracted core
+  (not committed). 0.5 pF lowered the worst PSRR at 1 nF in fast speed from 20.4 to 15.7 dB
+  at ff_hot (psrr bench, extracted core, before the CC units grew to 14.5 um).
+- **A steadier master current.** The beta multiplier's NMOS copies now have cascodes
+  (xn_wcas on the wide devices, xn_ocas on the output copy), whose gate ngc comes from a
+  PMOS copy into two stacked diodes. iref moved by 38 %/V of supply before and 5.5 %/V
+  after (DC sweep 1.08 to 1.32 V at tt, schematic bias_ref, scratch run). Every bias
+  current in the core is a copy of iref, so this also cut the supply's path through the
+  output stage's NMOS current.
+- **The output stage's local loop damped at low power.** At low power with 200 pF the
+  worst PSRR lay near 4 to 5 MHz, more than ten times the unity-gain frequency, where the
+  local loop through CC1, CC2 and Cm peaks; the changes above hardly moved it there. xcd
+  (0.29 pF) in series with xrd (33 kohm) from V1 to vdd makes V1 resistive near that
+  frequency. The switch xmsd opens it in fast speed, where it would cost gain-bandwidth.
+  Its gate is ``range_slow``, a copy of ``range`` from bias_dist that rises early in the
+  fade to fast speed and falls late in the fade back, so that the switch closes when V1
+  is already near its low-power level.
+- **vcn held harder.** xcn, the vcn bypass, grew from 0.5 to 1.25 pF, because the supply
+  still reached f through the replica's sources while vcn moved.
+
+The damping's size is a trade between the worst PSRR at low power with 200 pF and two rows
+that were met before it: the phase margin at the rated source current (``load_pm_source``,
+least at ff_cold, low power, 1 nF) and the recovery after the charge kicks
+(``burst_recover``, at most 0.7 us, least at ss_hot, low power, 1 nF). Four sizes were run
+on the extracted core with 14.5 um CC units (``psrr``, ``loadstab``, ``burst`` benches
+through ``signoff sim``, one corner each):
+
+.. list-table:: Low-power damping against the rows it costs (extracted core)
+   :header-rows: 1
+
+   * - xcd, xrd
+     - Worst PSRR, ss_cold, low power, 200 pF
+     - Phase margin at the rated source current, ff_cold, low power, 1 nF
+     - Recovery after the kicks, ss_hot, low power, 1 nF
+   * - 14 um (0.29 pF), 16 um stripes (33 kohm)
+     - 9.60 dB
+     - 52.5 deg
+     - 0.667 us
+   * - 15.5 um, 18 um stripes
+     - 10.50 dB
+     - 51.4 deg
+     - 0.705 us
+   * - 17 um, 20 um stripes
+     - 11.33 dB
+     - 50.3 deg
+     - 0.746 us
+   * - 20 um, 24 um stripes
+     - 12.58 dB
+     - 48.2 deg
+     - 0.836 us
+
+Without the damping the worst PSRR there was about 6 dB (schematic). Every size that
+lifts it to 10 dB costs the kick recovery its limit, so the smallest stands, and the row
+``psrr_worst_200p`` (at least 10 dB) is listed in ``signoff/pending`` with its figure. The
+recovery after the kicks is set by the low-power loop's own speed; a faster low-power
+loop, which would leave room for more damping, is not part of this version.
+
+
+In the CI run the worst PSRR from 100 kHz to 100 MHz is 19.6 dB at 1 nF (ff_hot, fast,
+1.9 MHz) and 9.60 dB at 200 pF (ss_cold, low power, 4.2 MHz), against 3.0 to 3.6 dB and
+-1.1 dB before. The 20 mV supply step with 100 ns edges through 1 ohm moves the line by at
+most 1.53 mV at 1 nF and 2.78 mV at 200 pF (ss_cold, low power), against 8.9 and 14 mV
+before, and the line is back within 0.6 mV within 2.47 us (low power) or 0.47 us (fast). The
+HCFC ratio reads 0.957 to 1.152, and the phase margin is at least 66.0 degrees.
+
+With xcs at f, the extracted core answered the 0.1 V step with one ring more than the
+model, and its settling time to 0.1 % jumped to the next ring: 16.5 to 20.5 % above the
+model's at ff_hot, ff_cold and ss_hot with 13.8 um CC units (model bench, extracted core,
+before the fix). Stripping the extracted wire capacitance of V1, or xcs, each brought it
+back (hand runs of the bench's deck on a copy of the extracted netlist). 14.5 um CC units
+damp that ring (model within 3.8 to 11.1 % over the corners in the CI run), at 8 % of
+gain-bandwidth, which the ``gbw_fast`` row can spare (0.602 MHz at ss_hot). The model
+now reads its capacitances at 1 MHz: at 100 kHz the vcp filter's 2 Mohm lets vcp follow e
+through xm6's gate capacitance, and e read as a negative capacitance of several pF.
+
+Power-up
+--------
+
+With a 1 us supply ramp and the input present, the output stage used to drive before the
+bias was up: out peaked at 0.90 V on 1 nF and 1.00 V on 200 pF at tt, and the supply drew
+about 1.1 mA during the ramp. V1 starts near vss while the stage-1 currents are absent, so
+the output PMOS pulls out towards vdd until the loop takes over.
+
+A bias-ready hold now keeps the output PMOS off until the bias runs:
+
+- bias_dist makes ``ready``. A 0.15u/60u PMOS pulls the node ``starved`` up with 50 to
+  175 nA; one finger of the master diode's size (xmrds, gate on vtail) pulls it down once
+  the master current flows. While ``starved`` is high, xmrdn holds ``ready`` at vss. Once
+  it falls, a 0.15u/8u PMOS copy of about 1 % of the master current from vb2 charges
+  ``ready`` with its 80 fF slowly, so that ``ready`` crosses half the supply 2.1 to 7.1 us
+  after the start of a 1 us ramp (ff_cold to ss_cold), once the cascode gate vcn has
+  settled.
+- amp_core holds V1 at vdd through xmh (1u/0.5u PMOS, gate ``ready``) while ``ready`` is
+  low. Once ``ready`` is at vdd, xmh is off and leaks at most 20 pA (ss_hot).
+
+Once the buffer runs, the hold draws only the pull-up's 50 to 175 nA (ss_hot to ff_cold).
+These timings and currents come from a scratch run of the schematic with device probes at
+the corners named (not committed). The NMOS output
+device is not held: with V1 at vdd the line can only be pulled down during the ramp, and
+the loop brings it up within the start-up row. The ``startup`` bench prints the peak of
+out above inp from the ramp's start and the peak supply current, and two rows of our own
+bound the peak at 1 nF and 200 pF (at most 20 mV, both speeds, 1 us and 1 ms ramps, every
+corner).
+
 
 Layout
 ------
@@ -255,9 +388,8 @@ Crossings
 ``make crossings`` runs the bias_ref, core, headroom, offset and stab benches at the
 crossings the ranges allow: ss at -40 C (with worst-case and with best-case passives), ss
 at 85 C with best-case passives, ff at 1.08 V and 85 C, and ff at 1.32 V at both
-temperature ends with worst-case passives. Figures from its one run (extracted core),
-made before the range switch's RC went into bias_dist. The RC does not move the static
-bias, and ``make crossings`` has not been run again since:
+temperature ends with worst-case passives. Figures from its run on this version
+(extracted core, bias blocks as schematics, ``build/crossings.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -266,31 +398,35 @@ bias, and ``make crossings`` has not been run again since:
      - Worst at the crossings
      - Where
    * - ref_current (2 to 10 uA)
-     - 2.89 to 6.34 uA
-     - ss_cold
+     - 2.85 to 5.72 uA
+     - ss_cold; ff at 1.08 V, 85 C
    * - ref_start (at most 5 us)
-     - 0.105 us
+     - 0.259 us
      - ff at 1.08 V, 85 C
    * - core_err (within 10 mV)
-     - -0.96 mV
-     - ff, 85 C, worst-case passives
+     - -1.06 mV
+     - ff at 1.08 V, 85 C
    * - headroom (at least 0 mV)
-     - -11.0 mV (xm0), -8.9 mV (xm6)
-     - ss, 85 C, best-case passives; ff, 85 C, worst-case passives
+     - -19.5 mV (xm0)
+     - ss, 85 C, best-case passives, fast, inp 0.55 V
    * - func (within 10 mV)
-     - -1.64 mV
-     - ff, 85 C, worst-case passives
+     - -1.25 mV
+     - ff at 1.08 V, 85 C
    * - gbw_fast (at least 0.5 MHz)
-     - 0.715 MHz
+     - 0.659 MHz
      - ss_cold
    * - pm, gm (45 deg, 10 dB)
-     - 63.2 deg, 15.2 dB
+     - 64.5 deg, 16.1 dB
      - ff at 1.08 V, 85 C; ss, -40 C, best-case passives
 
-The headroom misses are listed in ``signoff/pending``. With best-case passives iref runs
-higher, so the tail's saturation voltage grows at ss, 85 C, and with worst-case passives
-at ff, 85 C the vcp resistor's drop leaves xm6 short. The buffer still tracks within
-1.7 mV and every loop margin holds there.
+The headroom miss is listed in ``signoff/pending``. With best-case passives iref runs
+higher (5.69 uA at ss, 85 C, against 4.45 uA at ss_hot), so the tail's saturation voltage and
+the pair's Vgs both grow, and the tail is left 19.5 mV short at inp 0.55 V. The buffer still
+tracks within 1.3 mV and every loop margin holds there. The second miss of the earlier run
+(xm6 at ff, 1.32 V, 85 C, worst-case passives, -8.9 mV) is gone: the retuned vcp resistor
+leaves it 14.7 mV. The tail's margin at the first crossing was -11.0 mV in the earlier run;
+the cause of the further 8.5 mV (the new bias branches, the retune, or both) was not
+isolated.
 
 Start-up and its planted fault
 ------------------------------
@@ -435,4 +571,33 @@ Design failures met in this version
 - A step of the master current on a range change moved ``out`` by up to 30 mV, because the
   output NMOS current followed vb2 at once while V1 followed at the loop's speed. Fixed with
   the RC on the range switch's gate (``doc/range_change.rst``).
+- The supply reached the line through CC1, because e followed vcp and vcp followed vdd
+  (B1 and D1 in the design review). Fixed by filtering vcp to vss above 0.1 MHz and
+  returning V1's remaining supply current at f through xcs (A steadier line).
+- The beta multiplier's current moved by 38 %/V of supply, through the channel-length
+  modulation of its NMOS copies, and every bias current with it. Cascodes on the copies cut
+  it to 5.5 %/V (DC sweep of the schematic at tt, scratch run).
+- Stacking a diode inside the reference's loop to bias those cascodes broke ngspice's DC
+  operating point at ss_cold. The cascode gate now comes from a separate branch, a PMOS
+  copy into two stacked diodes.
+- A MOS capacitor for the vcp filter leaked 55 nA through its gate at 85 C, which would
+  move vcp by about 0.1 V through the filter's 2 Mohm. The capacitor is a cap_cmim.
+- The low-power damping switch, driven by ``range`` itself, dumped the damping capacitor's
+  charge into V1 on a range change and moved the line by -7.7 mV (range bench, schematic).
+  Fixed by ``range_slow``, which closes the switch late in the fade to low power.
+- Larger damping capacitors lift the worst PSRR at 200 pF but lengthen the recovery after
+  the charge kicks past its row; the row ``psrr_worst_200p`` stays open (A steadier line).
+- The headroom was first retuned on the schematic, which left the tail -1.2 mV short at
+  ss_hot on the extracted core. Retuned on the extracted core.
+- The model read a negative capacitance at e once vcp was filtered, and stopped with an
+  error; it now reads capacitances at 1 MHz.
+- With 13.8 um CC units and xcs at f, the extracted core's 0.1 V step rang once more than
+  the model's and the model's settling error reached 20.5 %. Fixed with 14.5 um units.
+- In the first drawing of the new devices the plate vias of xcd sat on adjacent tracks,
+  and their Metal4 landings shorted V1 to nd (LVS) and broke M4.b (DRC). A capacitor's two
+  tracks now lie two pitches apart. The same devices drawn right of the CC array put a
+  v1 track across the core (78 fF of wiring on V1 against 62 fF once they moved left of
+  the array, in the extracted netlists).
+- Without a hold the output PMOS drove the line to 0.9 to 1.0 V during a 1 us supply ramp
+  (Power-up). Fixed by the bias-ready hold.
 

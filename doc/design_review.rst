@@ -5,7 +5,9 @@ The plan of refbuf was broken against the specification by hand analysis before 
 simulation (R1 to R6), and a second reading of the plan added two cases on the
 verification (V1 and V2). A review of the first circuit, by reading its netlists, decks
 and runs and by short runs on copies of the schematic, added C1 to C12, and the work on
-the model, the range change and the load added C13 and C14. Each entry gives the case
+the model, the range change and the load added C13 and C14. A review of the finished
+circuit, read as a converter team would read it, added D1 to D6, and a review of the plan
+beyond the specification added B1. Each entry gives the case
 that fails, how serious it is, what the design or the benches do about it and which run
 shows it. Figures come from
 the CI run recorded in the README (extracted core, schematic bias blocks), unless another
@@ -215,3 +217,80 @@ run is named.
      - ``burst_*``, ``noise_*``, ``psrr_*``, ``rppd_thermal`` at every corner;
        ``tests/test_burst.py``, ``tests/test_noise.py``.
      - fixed
+   * - D1
+     - Supply rejection collapsed near the unity-gain frequency: -1.1 dB at 5.0 MHz
+       (ss_cold, low power, 200 pF) and 3 to 5 dB near 1 to 2 MHz at 1 nF; a 20 mV supply
+       step with 100 ns edges moved the line by -8.4 and +8.9 mV (tt, fast, 1 nF) and by
+       14 mV (ss_cold, low power, 200 pF), extracted core.
+     - serious
+     - vcp held to vss above 0.1 MHz by an RC in bias_dist, 0.8 pF from vdd into f, a
+       cascoded beta multiplier, a larger vcn bypass and a switched RC that damps the
+       output stage's local loop at low power (design notes, A steadier line). Worst PSRR
+       from 100 kHz to 100 MHz now 19.6 dB at 1 nF (ff_hot, fast) and 9.60 dB at 200 pF
+       (ss_cold, low power, near 4 MHz); the 20 mV step moves the line by at most 1.53 mV
+       at 1 nF and 2.78 mV at 200 pF (ss_cold, low power), back within 0.6 mV in 2.47 us.
+     - Rows ``psrr_worst_1n`` (at least 18 dB), ``psrr_worst_200p`` (at least 10 dB),
+       ``supply_step_peak`` (within 3 mV) and ``supply_step_recover`` (at most 3 us), both
+       speeds, every corner; ``tests/test_psrr.py``, ``tests/test_supply_step.py``.
+     - fixed at 1 nF and in fast speed; 200 pF at low power open in ``signoff/pending``
+       (9.60 against 10 dB)
+   * - D2
+     - The noise rows looked at 1 nF only, and their limit (300 uV) came from the figure,
+       not from a converter: 264 uV at 200 pF (ff_hot, fast) was never tabled, and at
+       12 bits the line alone costs more than a bit.
+     - serious for a 12-bit converter
+     - The datasheet states a 10-bit converter with a 1.2 V differential full scale and
+       its budget: a quarter of q at a full-scale input, 293 uV. The noise rows run at
+       200 pF and 1 nF; ``noise_rms`` is bounded at 290 uV. A quieter stage 1 is later work.
+     - ``noise_rms`` (worst 255 uV, ff_hot, fast, 200 pF) and ``noise_1k``, both loads,
+       every corner.
+     - fixed by stating the resolution
+   * - D3
+     - Power-up overshoot: with a 1 us supply ramp and the input present, out peaked at
+       0.90 V on 1 nF and 1.00 V on 200 pF (tt), and the supply drew about 1.1 mA.
+     - moderate
+     - A bias-ready hold: bias_dist raises ``ready`` slowly once the master current
+       flows, and amp_core holds V1 at vdd until then. It draws 50 to 175 nA once the
+       buffer runs. out now peaks at most 12.6 mV above inp (ff_hot, fast, 1 nF, 1 us
+       ramp) and 2.56 mV on 200 pF.
+     - Rows ``startup_peak`` and ``startup_peak_200p`` (at most 20 mV, 1 us and 1 ms
+       ramps, both speeds, every corner); ``startup`` row (12.3 us, ss_cold, low power);
+       ``tests/test_startup.py``.
+     - fixed
+   * - D4
+     - ``amp_core:spec:lub`` in ``signoff/pending`` said that signoff could not run the
+       LU.b measurement of the GDS as a bench, which held only for configurations of kind
+       analog.
+     - moderate
+     - The measurement runs as the command bench ``lub_amp_core`` of
+       ``signoff/refbuf.toml`` (no cell, ``no_corners``), and the pending row is gone.
+     - Row ``lub_amp_core`` (at most 20 um): 8.78 um.
+     - fixed
+   * - D5
+     - The crossings record predated the range switch's RC.
+     - minor
+     - ``make crossings`` rerun on this version (design notes, Crossings).
+     - The crossings table in the design notes.
+     - fixed
+   * - D6
+     - The undrawn blocks' area is unknown: the range switch's filter alone was estimated
+       at 6500 to 7000 um2 beside the core.
+     - moderate
+     - Not in this version: bias_ref, bias_dist and the top cell are drawn in a later
+       step. The core is drawn with its new devices (146.8 x 115.1 um, 16 900 um2).
+     - ``signoff run signoff/amp_core.toml`` (DRC, LVS, area).
+     - open, for the step that draws the bias blocks
+   * - B1
+     - The plan's supply-rejection fix (a capacitor from V1 to vdd) missed the real path:
+       CC1's plate e sat at vcp + Vsg6 with vcp derived from vdd, so the open loop passed
+       about 0.51 of the supply to the line.
+     - serious
+     - e made ground-referenced above 0.1 MHz (vcp filtered to vss) and the remaining
+       current into V1 returned at f through 0.8 pF from vdd. The HCFC ratio, the pole at
+       f and the inner loop's damping were rerun at every corner: the ratio reads 0.957 to
+       1.152, the phase margin at least 66.0 deg and the gain margin 16.6 dB, the
+       load-step overshoot at most 2.64 %.
+     - Rows ``hcfc_ratio``, ``pm``, ``gm``, ``overshoot``, ``ring``, ``psrr_worst_*``,
+       ``supply_step_*``, every corner.
+     - fixed, except as D1
+

@@ -73,10 +73,10 @@ CAP_SPACE = 0.6
 CAP_ROW_GAP = 2.4
 CAP_TRACKS = ["e", "f", "out", "nr", "tr", "v1", "vdd", "nd", "nk"]
 
-# Left of the array, on the same channel, so that the v1 and vdd tracks stay short (a v1 track
-# across the core's width added 40 fF to V1 and slowed the step's last ring): the low-power
-# damping and the supply cancellation. A capacitor's two tracks lie two pitches apart, so that
-# the vias onto its plates keep their space.
+# Left of the array, on the same channel, so that the v1 and vdd tracks stay short: the
+# low-power damping and the supply cancellation. Drawn right of the array, their v1 track
+# crossed the core and put 78 fF of wiring on V1 (62 fF here). A capacitor's two tracks lie
+# two pitches apart, so that the vias onto its plates keep their space.
 SIDE_CAPACITORS = ["xcd", "xcs"]
 
 # xrr and xrd in four stripes
