@@ -7,8 +7,10 @@ three stages with hybrid cascode feedforward compensation: CC1 runs from the out
 source of the PMOS cascode and CC2 to the source of the NMOS cascode, with
 gmC1/CC1 = gmC2/CC2, so that the non-dominant poles stay put over a fivefold change of
 load. A beta-multiplier reference with a start-up circuit feeds a bias distribution whose
-static ``range`` pin selects fast or low-power speed. The amplifier core with its
-compensation capacitors is drawn (136 x 109 um, 14 822 um2) and every figure below comes
+static ``range`` pin selects fast or low-power speed. A bias-ready hold keeps the output
+stage off until the bias runs, and the supply's path into the line is cancelled where it
+enters. The amplifier core with its compensation capacitors is drawn (146.8 x 115.1 um,
+16 900 um2) and every figure below comes
 from that core extracted with its capacitance, with the two bias blocks as schematics,
 unless the row says model.
 
@@ -61,6 +63,11 @@ Operating conditions
      - up to 80 uA sourced and 50 uA sunk
    * - DC load, low-power speed
      - up to 50 uA sourced and 25 uA sunk
+   * - Supply ramp at power-up
+     - shown with 1 us and 1 ms ramps from 0 V, input present
+   * - Supply ripple
+     - within 0.6 mV on the line for up to 5.7 mV of ripple (1 nF) or 1.8 mV (200 pF) at any
+       frequency from 100 kHz to 100 MHz (small-signal, worst corner)
 
 The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, worst-case
 passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, best-case passives).
@@ -70,7 +77,8 @@ Specification
 
 Every figure in this table comes from one run of ``signoff run signoff/refbuf.toml`` on
 the version that carries this datasheet, as CI runs it (``make test``, 2026-12-25), which
-ended in SIGNOFF PASS. "Extracted" means amp_core extracted from its layout with bias_ref
+ended in SIGNOFF OPEN with one row of our own unmet and listed (the least PSRR at 200 pF,
+below); every row of the specification is met. "Extracted" means amp_core extracted from its layout with bias_ref
 and bias_dist as schematics.
 
 .. list-table::
@@ -83,78 +91,78 @@ and bias_dist as schematics.
      - View
    * - Tracking error, tt
      - within 10 mV
-     - -0.35 mV
+     - -0.36 mV
      - tt, fast
      - extracted
    * - Tracking error, every corner
      - within 10 mV
-     - -1.70 mV
+     - -1.27 mV
      - ff_hot, fast
      - extracted
    * - Gain-bandwidth, fast, 1 nF
      - at least 0.5 MHz
-     - 0.651 MHz
+     - 0.602 MHz
      - ss_hot, inp 0.55 V
      - extracted
    * - Gain-bandwidth, low power, 1 nF
      - at least 0.12 MHz
-     - 0.310 MHz
+     - 0.285 MHz
      - ss_hot, inp 0.55 V
      - extracted
    * - Phase margin, both speeds, 200 pF to 1 nF
      - at least 45 deg
-     - 64.0 deg
+     - 66.0 deg
      - ff_hot, fast, 1 nF
      - extracted
    * - Gain margin, both speeds, 200 pF to 1 nF
      - at least 10 dB
-     - 15.7 dB
-     - ff_cold, fast, 1 nF
+     - 16.6 dB
+     - ss_cold, low power, 1 nF
      - extracted
    * - Phase margin at 3 nF, fast (stretch)
      - at least 30 deg
-     - 42.8 deg
+     - 45.1 deg
      - ff_hot
      - extracted
    * - Settling to 0.1 %, 0.55 to 0.65 V, fast, 1 nF
      - at most 6 us
-     - 1.05 us
-     - ss_hot
+     - 1.60 us
+     - ss_cold
      - extracted
    * - Supply current, fast, reference included
      - at most 500 uA
-     - 127.7 uA
+     - 118.8 uA
      - tt
      - extracted
    * - Supply current, low power, reference included
      - at most 140 uA
-     - 71.0 uA
+     - 68.2 uA
      - tt
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
      - at most 50 us
-     - 8.98 us
+     - 12.3 us
      - ss_cold, low power, 1 us
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
      - at least 40 deg
-     - 69.1 deg
+     - 69.5 deg
      - ss_hot
      - extracted
    * - Offset before trim, 30 mismatch samples, fast, 1 nF
      - within 10 mV
-     - 7.18 mV (sigma 2.58 mV)
+     - 4.95 mV (sigma 2.09 mV)
      - ss_hot
      - extracted
    * - Model gain-bandwidth against the transistors
      - at most 15 %
-     - 0.51 %
+     - 1.09 %
      - ff_hot
      - model against extracted
    * - Model settling time against the transistors
      - at most 15 %
-     - 5.0 %
-     - tt
+     - 11.1 %
+     - ss_hot
      - model against extracted
 
 Rows of our own
@@ -171,76 +179,104 @@ These rows gate CI like the specification's and come from the same run.
      - Where
    * - Settling to 0.1 %, falling step, fast, 1 nF
      - at most 6 us
-     - 2.09 us
+     - 2.35 us
      - ss_cold
    * - Offset before trim, 30 samples, low power
      - within 10 mV
-     - 6.20 mV (sigma 2.21 mV)
+     - 3.99 mV (sigma 1.66 mV)
      - ss_hot
    * - Loop gain at 10 Hz
      - at least 75 dB
-     - 82.1 dB
+     - 81.5 dB
      - ss_hot
    * - Load-step overshoot, 200 pF to 1 nF
      - at most 25 %
-     - 4.1 %
-     - ff_hot, fast, 1 nF
+     - 2.6 %
+     - ff_hot, low power, 1 nF
    * - Excursion of out on a range change
      - within 5 mV
-     - -2.87 mV
+     - -3.81 mV
      - ff_hot, 1 nF
    * - Recovery to 0.6 mV after a range change
      - at most 20 us
-     - 11.8 us
+     - 14.7 us
      - ss_hot, 200 pF
    * - DC source current for a 1 mV move, fast / low power
      - at least 160 / 100 uA
-     - 198 / 126 uA
+     - 202 / 135 uA
      - ss_hot, inp 0.65 V
    * - DC sink current for a 1 mV move, fast / low power
      - at least 100 / 50 uA
-     - 117 / 63 uA
+     - 119 / 64 uA
      - ss_cold, inp 0.55 V
    * - Error at the rated source / sink current
      - within 10 mV
-     - -1.78 / -1.63 mV
+     - -1.37 / -1.20 mV
      - ff_hot, fast, 200 pF
    * - Phase margin at the rated source / sink current
      - at least 45 deg
-     - 53.7 / 61.3 deg
-     - ff_cold, low power / ff_hot, fast
+     - 50.0 / 62.8 deg
+     - ff_cold, fast, 1 nF
    * - Gain margin at the rated source / sink current
      - at least 10 dB
-     - 13.9 / 15.9 dB
-     - ff_cold, fast
-   * - Output noise density at 1 kHz, 1 nF (small-signal estimate)
+     - 17.7 / 16.9 dB
+     - ff_cold, low power, 1 nF
+   * - Output noise density at 1 kHz, 200 pF and 1 nF (small-signal estimate)
      - at most 1000 nV/rtHz
-     - 754 nV/rtHz
+     - 724 nV/rtHz
      - ff_hot, fast
-   * - Output noise, 1 Hz to 10 MHz, 1 nF (small-signal estimate)
-     - at most 300 uV
-     - 243 uV
-     - ff_hot, fast
+   * - Output noise, 1 Hz to 10 MHz, 200 pF and 1 nF (small-signal estimate)
+     - at most 290 uV (Noise budget, below)
+     - 255 uV
+     - ff_hot, fast, 200 pF
    * - Supply rejection at 1 kHz
      - at least 46 dB
-     - 51.2 dB
-     - ff_hot, fast, 200 pF
+     - 57.2 dB
+     - ss_hot, low power
    * - Supply rejection at 100 kHz
      - at least 12 dB
-     - 15.3 dB
+     - 22.9 dB
      - ss_hot, low power, 1 nF
+   * - Least supply rejection, 100 kHz to 100 MHz, 1 nF
+     - at least 18 dB
+     - 19.6 dB at 1.9 MHz
+     - ff_hot, fast
+   * - Least supply rejection, 100 kHz to 100 MHz, 200 pF
+     - at least 10 dB
+     - 9.60 dB at 4.2 MHz, unmet (Open items)
+     - ss_cold, low power
+   * - Line's move on a 20 mV supply step, 100 ns edges, 1 ohm source
+     - within 3 mV
+     - 2.78 mV (1.53 mV at 1 nF)
+     - ss_cold, low power, 200 pF
+   * - Recovery to 0.6 mV after the supply step
+     - at most 3 us
+     - 2.47 us (0.46 us in fast speed)
+     - ss_hot, low power
+   * - Peak of out above inp at power-up, 1 nF
+     - at most 20 mV
+     - 12.6 mV
+     - ff_hot, fast, 1 us ramp
+   * - Peak of out above inp at power-up, 200 pF
+     - at most 20 mV
+     - 2.56 mV
+     - ff_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
-     - -21.9 uV
+     - -21.4 uV
      - ss_hot, low power, 1 nF
    * - Ripple under the kicks, 1 nF / 200 pF
      - at most 1.3 / 10 mV
-     - 0.95 / 8.10 mV
+     - 0.94 / 8.38 mV
      - ff_cold, fast / ss_cold, fast
    * - Recovery to 0.6 mV after the kicks
      - at most 0.7 us
-     - 0.45 us
+     - 0.667 us
      - ss_hot, low power, 1 nF
+   * - LU.b, largest distance from an N+ area to a tie, drawn core
+     - at most 20 um
+     - 8.78 um
+     - drawn geometry
 
 The noise figures are small-signal estimates from ``.noise`` at the operating point. The
 rppd resistors make their thermal noise in ``.noise``: a bare rppd and an ordinary resistor
@@ -249,12 +285,50 @@ The kick figures are for charge drawn from the line; kicks that push charge into
 not run. ``doc/noise_and_supply.rst``, ``doc/load_current.rst`` and
 ``doc/range_change.rst`` give the per-corner tables.
 
+Noise budget
+------------
+
+The noise rows serve a 10-bit SAR converter with a 1.2 V differential full scale (inputs
+of plus and minus 0.6 V against the 0.6 V line):
+
+- The step is q = 1.2 V / 2^10 = 1.17 mV, and the quantisation noise q / sqrt(12) =
+  338 uV rms, which gives the ideal 62.0 dB of SNR for a full-scale sine.
+- A converter weighs its input against fractions of the line, so a line error e moves the
+  code of an input x by x e / 0.6 V. At full scale the line's noise appears whole; for a
+  full-scale sine its share is the line's noise over sqrt(2).
+- The budget holds the line's noise, 1 Hz to 10 MHz at the load, to a quarter of q at a
+  full-scale input, 293 uV rms; the row ``noise_rms`` bounds it at 290 uV at both speeds,
+  200 pF and 1 nF, every corner. At that limit a full-scale sine loses 1.4 dB of SNR
+  (205 uV of line noise beside 338 uV of quantisation noise); at the worst figure, 255 uV,
+  it loses 1.1 dB.
+- At 12 bits the quantisation noise is 85 uV, and the line's share of up to 180 uV would
+  cost about 7 dB of SNR, more than a bit. A 12-bit converter needs a quieter stage 1,
+  which is later work.
+
+The figures are taken over the whole band to 10 MHz, since a converter sees the line's
+noise at its bit decisions without filtering it.
+
+Supply and power-up
+-------------------
+
+- Supply rejection: at least 57 dB at 1 kHz and 22.9 dB at 100 kHz; from 100 kHz to
+  100 MHz at least 19.6 dB at 1 nF and 9.6 dB at 200 pF (low power, ss_cold, 4.2 MHz).
+  A supply ripple stays within 0.6 mV on the line up to 5.7 mV at 1 nF or 1.8 mV at
+  200 pF at any frequency in that range.
+- A 20 mV supply step with 100 ns edges, through 1 ohm of source impedance, moves the line
+  by at most 1.53 mV at 1 nF and 2.78 mV at 200 pF, and the line is back within 0.6 mV
+  within 0.46 us in fast speed and 2.47 us at low power.
+- Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
+  The output stays off until the bias runs, and out rises no more than 12.6 mV above inp
+  (1 nF) and 2.56 mV (200 pF). Out is ready within 12.3 us after the ramp. During a 1 us
+  ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
+  decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
+  once the buffer runs.
+
 The supply current above applies with ``range`` static. On a change of ``range`` the three
 fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over the
 passives' corners, from the rppd and cap_cmim values, ``doc/range_change.rst``), so ``range`` must be changed while the converter is idle, and the line
-is back within 0.1 % within 20 us. After a 1 us supply ramp the output overshoots to 0.78
-to 1.02 V (ff_cold highest) within 4 us before it settles (startup bench, same run). No row
-bounds this overshoot, and the converter sees it only during power-up.
+is back within 0.1 % within 20 us.
 
 Model against the transistors
 -----------------------------
@@ -272,25 +346,30 @@ bench, same run). Fast speed, 1 nF; the gain-bandwidth is the lower of inp 0.55 
      - Rising step, model / transistors (us)
      - Falling step, model / transistors (us)
    * - tt
-     - 0.932 / 0.931
-     - 0.866 / 0.912
-     - 1.404 / 1.476
+     - 0.793 / 0.788
+     - 1.000 / 0.941
+     - 1.556 / 1.797
    * - ss_cold
-     - 0.716 / 0.715
-     - 1.034 / 1.047
-     - 2.072 / 2.090
+     - 0.662 / 0.659
+     - 1.522 / 1.601
+     - 2.054 / 2.352
    * - ss_hot
-     - 0.653 / 0.651
-     - 1.054 / 1.048
-     - 1.652 / 1.642
+     - 0.605 / 0.602
+     - 1.512 / 1.360
+     - 1.988 / 1.823
    * - ff_cold
-     - 1.354 / 1.355
-     - 0.686 / 0.677
-     - 1.148 / 1.320
+     - 1.059 / 1.051
+     - 0.826 / 0.904
+     - 1.434 / 1.533
    * - ff_hot
-     - 1.130 / 1.124
-     - 0.878 / 0.874
-     - 1.108 / 1.285
+     - 0.928 / 0.918
+     - 1.054 / 1.096
+     - 1.264 / 1.436
+
+The rising step is the row's figure (within 11.1 %); the falling step, which is printed
+only, agrees within 13.4 %. Both steps ring once past the 0.1 % band near their settling
+time, so a small change of damping moves the settling time by a whole ring; the model
+reads its capacitances at 1 MHz (design notes, A steadier line).
 
 Long records
 ------------
@@ -400,7 +479,8 @@ The 0.1 V step both ways at tt (settle bench). The falling edge slews at the sin
 
 .. image:: startup.png
 
-Start-up with 1 us and 1 ms supply ramps at tt, fast speed (startup bench).
+Start-up with 1 us and 1 ms supply ramps at tt, fast speed, 1 nF (startup bench): the
+output stays low until the bias-ready hold lets go, then rises to inp without overshoot.
 
 .. image:: offset.png
 
@@ -414,9 +494,16 @@ The drawn core (``make layout``).
 Open items
 ----------
 
-``signoff/pending`` holds the items that are not met, each with its reason: LU.b is
-measured by the project's own ``layout/lub.py`` (8.78 um against 20 um), because signoff
-cannot run a measurement of the GDS as a bench and the kit's deck is weaker than the rule,
-and the stage-1 headroom row misses at two crossings outside the specification's corners
-(-11.0 mV at ss, 85 C, best-case passives, and -8.9 mV at ff, 1.32 V, 85 C, worst-case
-passives) while every loop margin holds there. The offset is untrimmed.
+``signoff/pending`` holds the items that are not met, each with its reason:
+
+- The least supply rejection at 200 pF, low power, ss_cold reads 9.60 dB at 4.2 MHz against
+  the row's 10 dB. A larger low-power damping lifts it (12.6 dB with about 0.6 pF) but
+  lengthens the recovery after charge kicks past its 0.7 us row; the trade is in the design
+  notes (A steadier line).
+- The stage-1 headroom row misses at one crossing outside the specification's corners
+  (-19.5 mV at ss, 1.08 V, 85 C, best-case passives), while the buffer tracks within
+  1.3 mV and every loop margin holds there.
+- The kit's DRC deck checks LU.b more weakly than the rule; the project's own
+  ``layout/lub.py`` measures it as a row (8.78 um against 20 um).
+
+The offset is untrimmed, and the bias blocks and the top cell are not drawn yet.

@@ -31,8 +31,8 @@ run is named.
      - Mirror xm3/xm4 at 128u/1u in 4u fingers in weak inversion, a moderate-inversion
        pair, vcn from a flipped-follower replica and vcp from iref times a resistor plus
        a diode. Each device is judged against its own saturation voltage (see C8).
-     - ``headroom`` row at every corner (least margin 0.53 mV, ff_hot); ``a0`` row;
-       ``func``; the crossings (``make crossings``), where two cases miss and are
+     - ``headroom`` row at every corner (least margin 4.73 mV, ss_hot); ``a0`` row;
+       ``func``; the crossings (``make crossings``), where one case misses and is
        listed in ``signoff/pending``.
      - fixed at the five corners
    * - R2
@@ -41,7 +41,8 @@ run is named.
      - serious
      - A bleed of 4.7 uA a side, constant in both speeds, is sunk at b and f, so the
        cascodes keep their current while the tail switches. gmC/gm1 is 9.4 fast and
-       19 low-power at tt, and at least 8.9 at every corner (headroom bench).
+       19 low-power at tt (headroom bench, an earlier version); the ``gmc_ratio`` row reads
+       at least 4.26 in the CI run.
      - ``headroom`` prints gm1, gmC1 and gmC2 at both speeds (row ``gmc_ratio``,
        at least 2.5); ``stab`` rows ``pm`` and ``gm`` at both speeds and all loads.
      - fixed
@@ -113,15 +114,16 @@ run is named.
        errors outside 10 mV, because gm3 was about 10 gm1 and the bleed about 3 gm1.
      - serious
      - Mirror of 128 um2 a side, bleed scaled with range, pair current doubled. The
-       offset budget in the design notes lies 26 to 31 % below the 30-sample sigma of the extracted core.
-     - ``mc_offset``: sigma 2.36 mV (ss_cold) and 2.58 mV (ss_hot), worst 7.18 mV.
+       offset budget in the design notes lies within 4 % of the 30-sample sigma of the
+       extracted core.
+     - ``mc_offset``: sigma 1.84 mV (ss_cold) and 2.09 mV (ss_hot), worst 4.95 mV.
      - fixed
    * - C2
      - Low-power offset twice as bad and no row on it (sigma 11.9 mV at ss_cold).
      - serious
      - Every stage-1 current, the bleed included, scales with range.
      - Row ``mc_offset_lp`` (``offset`` bench, 30 samples, ss_cold and ss_hot): sigma
-       2.05 and 2.21 mV, worst 6.20 mV.
+       1.50 and 1.66 mV, worst 3.99 mV.
      - fixed
    * - C3
      - The vcn follower ran on a difference of currents and starved (5 nA for one
@@ -136,14 +138,14 @@ run is named.
      - HCFC ratio off: gm6/gm8 0.76 to 0.88 with CC1 = CC2.
      - moderate
      - CC1 six and CC2 seven equal units.
-     - Row ``hcfc_ratio`` (0.8 to 1.25) from node voltages: 1.13 to 1.20.
+     - Row ``hcfc_ratio`` (0.8 to 1.25) from node voltages: 0.957 to 1.152.
      - fixed
    * - C5
      - The ``ring`` row could not fail on a lightly damped loop.
      - serious
      - Load-step bench; the step found a local loop ringing at 200 pF, low power
        (33 % overshoot on the extracted core), damped by 0.39 pF from out to V1.
-     - Row ``overshoot`` (at most 25 %): worst 4.1 %.
+     - Row ``overshoot`` (at most 25 %): worst 2.6 %.
      - fixed
    * - C6
      - Device probes into the core fail after extraction.
@@ -155,22 +157,23 @@ run is named.
    * - C7
      - Gain-bandwidth margin 10 % at ss_hot.
      - moderate
-     - Pair current doubled, CC from units sized for 0.65 MHz at the worst corner.
-     - ``gbw_fast``: 0.651 MHz (ss_hot); ``gbw_lp``: 0.310 MHz.
+     - Pair current doubled, CC from units sized for 0.65 MHz at the worst corner, later
+       enlarged to 14.5 um units for the step's damping (design notes).
+     - ``gbw_fast``: 0.602 MHz (ss_hot); ``gbw_lp``: 0.285 MHz.
      - fixed
    * - C8
      - Headroom judged against four thermal voltages.
      - moderate
      - Each device against its own vdss from the kit's model; loop gain at 10 Hz.
-     - Rows ``headroom`` (0.53 mV at ff_hot) and ``a0`` (82.1 dB at ss_hot).
+     - Rows ``headroom`` (4.73 mV at ss_hot) and ``a0`` (81.5 dB at ss_hot).
      - fixed at the five corners, open at two crossings
    * - C9
      - The kit deck's LU.b is weaker than the rule.
      - moderate
      - ``layout/lub.py`` measures every part of every N+ area (8.78 um on the core).
-     - ``make lub`` in ``make test``, ``tests/test_lub.py``; ``tool:`` rows in
-       ``signoff/pending``.
-     - open (tool)
+     - Row ``lub_amp_core`` in ``signoff run signoff/refbuf.toml``, ``tests/test_lub.py``;
+       the ``tool:`` row on the kit deck in ``signoff/pending``.
+     - measured by our own row; the deck's weakness stays listed
    * - C10
      - A range change moves the line by 30 to 50 mV.
      - moderate
@@ -187,7 +190,7 @@ run is named.
        117 uA (fast) of sink at ss_cold, above the earlier operating-point figures. A SAR
        reference draws current on average, so the line is rated at 80/50 uA source/sink
        fast and 50/25 uA at low power, half the least 1 mV point, with no change to the
-       output stage (``doc/load_current.rst``).
+       output stage (``doc/load_current.rst``). The CI run reads 64 and 119 uA.
      - ``load_source_*``, ``load_sink_*`` (twice the rating), and error, phase and gain
        margin at the rated currents, every corner; ``tests/test_load.py``.
      - fixed by rating

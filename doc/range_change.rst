@@ -175,6 +175,46 @@ idd and settle at tt, ss_cold and ff_hot give the same figures as before the cha
 within 0.02 %, since the gate sits at a rail in both speeds. headroom and bias_ref were run
 at tt after the change (32.3 mV least margin, 4.99 uA).
 
+With this version's low-power damping
+-------------------------------------
+
+The low-power damping of the output stage's local loop (0.29 pF and 33 kohm from V1 to
+vdd, design notes, A steadier line) is switched by xmsd, on at low power only. Switched by
+``range`` itself, the switch closed at the start of the fade to low power while V1 still sat
+at its fast-speed level, and the charge on the damping capacitor moved the line by
+-7.7 mV (range bench, schematic). bias_dist now makes ``range_slow`` for the switch: a
+0.5u/0.5u PMOS whose gate is the range switch's filtered gate pulls it up, and a 0.3u/16u
+NMOS sink of 1/27 of the vbn diode's current (0.17 uA, in fast speed only) pulls it down
+into 0.2 pF. It rises early in the fade to fast speed and falls late in the fade back, so
+the switch closes when V1 is already near its low-power level. The CI run of this version
+gives, worst over both loads:
+
+.. list-table:: Range change with range_slow (range bench, CI run, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Peak (mV)
+     - Recovery (us)
+   * - tt
+     - -2.96
+     - 13.1
+   * - ss_cold
+     - 2.53
+     - 12.1
+   * - ss_hot
+     - 3.23
+     - 14.7
+   * - ff_cold
+     - -2.60
+     - 11.0
+   * - ff_hot
+     - -3.81
+     - 13.6
+
+The recovery grew by 2 to 3 us against the table above, which was run before the bias
+retune of this version; the cause was not separated. The crossings were not rerun for
+this bench.
+
 The rows run without mismatch. A sample whose offset differs between the speeds by more
 than the band recovers only once the master has settled, which at worst-case passives
 takes about 20 us. bias_dist is not drawn yet, so the area of the filter is not measured.

@@ -6,8 +6,9 @@ line of a SAR converter on 200 pF to 1 nF of decoupling. It copies an input of 0
 amplifier has three stages with hybrid cascode feedforward compensation (HCFC): the
 compensation is split into CC1, from out to the source of the PMOS cascode, and CC2, from
 out to the source of the NMOS cascode, with gmC1/CC1 = gmC2/CC2. A static `range` pin
-selects fast or low-power speed. The circuit is hand-written SPICE and is simulated in
-ngspice.
+selects fast or low-power speed. The supply's path into the line is cancelled where it
+enters, and a bias-ready hold keeps the output stage off at power-up. The circuit is
+hand-written SPICE and is simulated in ngspice.
 
 ```
              +------------+  iref  +--------------+  vtail vbleed   +-------------------------------+
@@ -84,11 +85,21 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | rppd noise over an ordinary resistor's (own) | bare resistors | 1.000 | every corner | 0.9 to 1.1 | rppd_noise |
 | LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | lub_amp_core |
 
-amp_core passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/amp_core.toml`). `signoff run signoff/refbuf.toml` ends in SIGNOFF
-PASS, and `signoff/amp_core.toml` in SIGNOFF OPEN: what fails there is on the pending list,
-which CI prints. `signoff/pending` holds the two `tool:` rows on LU.b and the headroom row
-at two crossings outside the lock's corners (design notes, Crossings).
+amp_core (146.8 x 115.1 um, 16 900 um2) passes the kit's DRC deck with no error and matches
+its schematic in LVS (`signoff run signoff/amp_core.toml`, SIGNOFF PASS). `signoff run
+signoff/refbuf.toml` ends in SIGNOFF OPEN: every row of the specification is met, and the
+one row that fails, the least supply rejection at 200 pF and low power (9.60 against
+10 dB at ss_cold), is on the pending list with its attempts, which CI prints.
+`signoff/pending` also holds the `tool:` row on the kit deck's LU.b, which is weaker than
+the rule (the own row `lub_amp_core` measures it), and the headroom row at one crossing
+outside the lock's corners (design notes, Crossings).
+
+For a chip team: the line tolerates a supply ripple of up to 5.7 mV (1 nF) or 1.8 mV
+(200 pF) at any frequency from 100 kHz to 100 MHz within 0.6 mV, and moves by at most
+2.78 mV on a 20 mV supply step with 100 ns edges. Power-up was shown with 1 us and 1 ms
+supply ramps from 0 V with the input present: out rises no more than 12.6 mV above inp.
+The noise serves a 10-bit converter with a 1.2 V differential full scale (datasheet, Noise
+budget).
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, every row
 with its corner, the model against the transistors at each corner, the long records through
