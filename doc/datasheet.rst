@@ -387,35 +387,35 @@ of steps from 1 mV to 100 mV at 1 nF.
      - Phase margin falls below 45 deg above
      - Least phase margin, 100 pF to 5 nF
    * - tt
-     - 70.1 deg
-     - 18.9 dB
-     - 3.61 nF
-     - 39.1 deg
+     - 70.8 deg
+     - 18.0 dB
+     - 3.85 nF
+     - 39.9 deg
    * - ss_cold
-     - 73.9 deg
+     - 74.4 deg
      - 17.2 dB
-     - 4.68 nF
-     - 43.4 deg
+     - 5.00 nF
+     - 44.2 deg
    * - ss_hot
-     - 72.0 deg
-     - 19.3 dB
+     - 72.3 deg
+     - 19.2 dB
      - 4.39 nF
-     - 41.6 deg
+     - 42.1 deg
    * - ff_cold
-     - 67.6 deg
-     - 18.5 dB
-     - 3.17 nF
-     - 36.3 deg
+     - 68.8 deg
+     - 16.8 dB
+     - 3.38 nF
+     - 37.3 deg
    * - ff_hot
-     - 66.0 deg
-     - 18.9 dB
-     - 2.97 nF
-     - 35.8 deg
+     - 67.6 deg
+     - 18.3 dB
+     - 3.17 nF
+     - 36.9 deg
 
-The phase margin misses 45 degrees above 3 to 4.7 nF at every corner, outside the
-specified load range, and stays above 35 degrees up to 5 nF. The model reads the
-least phase margin of 200 pF to 1 nF 2 degrees above the transistors (66.0 against
-64.0 degrees at ff_hot).
+The phase margin misses 45 degrees above 3.2 to 5.0 nF at every corner, outside the
+specified load range, and stays above 36 degrees up to 5 nF. The model reads the
+least phase margin of 200 pF to 1 nF 1.6 degrees above the transistors (67.6 against
+66.0 degrees at ff_hot).
 
 .. list-table:: Settling to 0.1 % against step size, 1 nF, rising / falling (model, us)
    :header-rows: 1
@@ -427,40 +427,39 @@ least phase margin of 200 pF to 1 nF 2 degrees above the transistors (66.0 again
      - 50 mV
      - 100 mV
    * - tt
-     - 0.69 / 0.81
-     - 0.68 / 0.81
-     - 0.69 / 0.82
-     - 0.87 / 0.93
-     - 0.87 / 1.40
+     - 1.09 / 1.21
+     - 1.10 / 1.21
+     - 1.09 / 1.21
+     - 1.04 / 1.26
+     - 1.00 / 1.56
    * - ss_cold
-     - 0.95 / 1.02
-     - 0.98 / 1.07
-     - 1.08 / 1.14
-     - 1.08 / 1.44
-     - 1.03 / 2.07
+     - 1.52 / 1.60
+     - 1.53 / 1.60
+     - 1.53 / 1.61
+     - 1.53 / 1.69
+     - 1.52 / 2.05
    * - ss_hot
-     - 1.04 / 1.33
-     - 1.03 / 1.33
-     - 1.04 / 1.34
-     - 1.07 / 1.39
-     - 1.05 / 1.65
+     - 1.55 / 1.95
+     - 1.55 / 1.95
+     - 1.55 / 1.95
+     - 1.53 / 1.95
+     - 1.51 / 1.99
    * - ff_cold
-     - 0.62 / 0.67
-     - 0.60 / 0.68
-     - 0.66 / 0.70
-     - 0.69 / 0.87
-     - 0.69 / 1.15
+     - 0.78 / 0.78
+     - 0.76 / 0.78
+     - 0.70 / 0.78
+     - 0.80 / 1.11
+     - 0.83 / 1.43
    * - ff_hot
-     - 0.84 / 0.81
-     - 0.84 / 0.83
-     - 0.84 / 0.85
-     - 0.87 / 0.91
-     - 0.88 / 1.11
+     - 0.98 / 1.22
+     - 0.98 / 1.22
+     - 0.99 / 1.22
+     - 1.04 / 1.19
+     - 1.05 / 1.26
 
-Small steps settle linearly. Above about 20 mV the falling step slews on the output
-stage's sink current (117 to 287 uA with V1 at the top of its swing, from the model bench's
-block runs in the same run) and overshoots while V1 returns, so it takes up to twice as
-long as the rising one.
+Small steps settle linearly, in about the time of a 20 mV step. Above about 20 mV the
+falling step slews on the output stage's sink current and overshoots while V1 returns, so
+it takes up to 1.6 times as long as the rising one.
 
 Curves
 ------
