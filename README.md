@@ -115,8 +115,9 @@ make            # draws the core, then track and stab at the typical corner
 ```
 
 `make test` runs the pytest tests of the measurement scripts (`tests/`), draws the core
-(`make layout`, which needs the `klayout` Python module of `$PYTHON_EXE`), measures LU.b
-on it (`make lub`) and runs `signoff run` on every configuration in `signoff/`.
+(`make layout`, which needs the `klayout` Python module of `$PYTHON_EXE`) and runs
+`signoff run` on every configuration in `signoff/`; the LU.b measurement of the drawn core
+runs there as the row `lub_amp_core` (`make lub` runs it alone).
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside
 CI, and writes `build/crossings.txt`. `make model-records` runs the model bench at every
 corner and the long records through the model (`build/records.txt`), and `make plots`
