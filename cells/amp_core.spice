@@ -97,14 +97,14 @@ xmh  v1   ready vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * stage, which rang near 8 MHz at 200 pF in low-power speed while the loop broken at fb
 * still showed 19 dB of gain margin
 xcm  out  v1  cap_cmim w=16u l=16u
-* Low-power damping of the same loop at 200 pF, where it crosses near 5 MHz, above the
-* cascode poles. 0.29 pF in series with 33 kohm from V1 to vdd makes V1 resistive there; the
-* switch opens it in fast speed, where it would cost gain-bandwidth. A larger capacitor damps
-* more but costs phase margin at 1 nF and lengthens the recovery from a burst (0.7 pF: 44 deg
-* at ff_cold and 0.83 us at ss_hot, low power, 1 nF).
-xcd  v1   nd  cap_cmim w=14u l=14u
-* 128 squares in four stripes
-xrd  nd   nk  vss rppd w=0.5u l=16u b=3
+* Low-power damping of the same loop at 200 pF, where it peaks near 4 MHz, above the
+* cascode poles. 0.32 pF in series with 58 kohm from V1 to vdd; of 33 to 96 kohm with this
+* capacitor, about 60 kohm damped most. The switch opens it in fast speed, where it would
+* cost gain-bandwidth. A larger capacitor damps more but lengthens the recovery from a burst at
+* low power and 1 nF past 0.7 us (design notes, A steadier line).
+xcd  v1   nd  cap_cmim w=14.5u l=14.5u
+* 228 squares in four stripes
+xrd  nd   nk  vss rppd w=0.5u l=28u b=3
 * 1u/0.13u, a few kohm against the resistor; on while range_slow is low
 xmsd nk   range_slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 56u/0.3u in ten fingers: its Vsg sets V1 between the inp column at ss_hot and the top at ff_hot
