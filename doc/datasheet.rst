@@ -66,7 +66,7 @@ Operating conditions
    * - Supply ramp at power-up
      - shown with 1 us and 1 ms ramps from 0 V, input present
    * - Supply ripple
-     - within 0.6 mV on the line for up to 5.7 mV of ripple (1 nF) or 1.8 mV (200 pF) at any
+     - within 0.6 mV on the line for up to 5.7 mV of ripple (1 nF) or 1.9 mV (200 pF) at any
        frequency from 100 kHz to 100 MHz (small-signal, worst corner)
 
 The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, worst-case
@@ -77,8 +77,7 @@ Specification
 
 Every figure in this table comes from one run of ``signoff run signoff/refbuf.toml`` on
 the version that carries this datasheet, as CI runs it (``make test``, 2026-12-25), which
-ended in SIGNOFF OPEN with one row of our own unmet and listed (the least PSRR at 200 pF,
-below); every row of the specification is met. "Extracted" means amp_core extracted from its layout with bias_ref
+ended in SIGNOFF PASS. "Extracted" means amp_core extracted from its layout with bias_ref
 and bias_dist as schematics.
 
 .. list-table::
@@ -106,7 +105,7 @@ and bias_dist as schematics.
      - extracted
    * - Gain-bandwidth, low power, 1 nF
      - at least 0.12 MHz
-     - 0.285 MHz
+     - 0.284 MHz
      - ss_hot, inp 0.55 V
      - extracted
    * - Phase margin, both speeds, 200 pF to 1 nF
@@ -116,12 +115,12 @@ and bias_dist as schematics.
      - extracted
    * - Gain margin, both speeds, 200 pF to 1 nF
      - at least 10 dB
-     - 16.6 dB
-     - ss_cold, low power, 1 nF
+     - 16.9 dB
+     - ff_cold, fast, 1 nF
      - extracted
    * - Phase margin at 3 nF, fast (stretch)
      - at least 30 deg
-     - 45.1 deg
+     - 45.0 deg
      - ff_hot
      - extracted
    * - Settling to 0.1 %, 0.55 to 0.65 V, fast, 1 nF
@@ -141,17 +140,17 @@ and bias_dist as schematics.
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
      - at most 50 us
-     - 12.3 us
+     - 12.4 us
      - ss_cold, low power, 1 us
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
      - at least 40 deg
-     - 69.5 deg
+     - 69.8 deg
      - ss_hot
      - extracted
    * - Offset before trim, 30 mismatch samples, fast, 1 nF
      - within 10 mV
-     - 4.95 mV (sigma 2.09 mV)
+     - -4.68 mV (sigma 2.08 mV)
      - ss_hot
      - extracted
    * - Model gain-bandwidth against the transistors
@@ -161,7 +160,7 @@ and bias_dist as schematics.
      - model against extracted
    * - Model settling time against the transistors
      - at most 15 %
-     - 11.1 %
+     - 11.4 %
      - ss_hot
      - model against extracted
 
@@ -179,11 +178,11 @@ These rows gate CI like the specification's and come from the same run.
      - Where
    * - Settling to 0.1 %, falling step, fast, 1 nF
      - at most 6 us
-     - 2.35 us
+     - 2.36 us
      - ss_cold
    * - Offset before trim, 30 samples, low power
      - within 10 mV
-     - 3.99 mV (sigma 1.66 mV)
+     - -3.75 mV (sigma 1.69 mV)
      - ss_hot
    * - Loop gain at 10 Hz
      - at least 75 dB
@@ -191,11 +190,11 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot
    * - Load-step overshoot, 200 pF to 1 nF
      - at most 25 %
-     - 2.6 %
+     - 2.9 %
      - ff_hot, low power, 1 nF
    * - Excursion of out on a range change
      - within 5 mV
-     - -3.81 mV
+     - -3.83 mV
      - ff_hot, 1 nF
    * - Recovery to 0.6 mV after a range change
      - at most 20 us
@@ -215,12 +214,12 @@ These rows gate CI like the specification's and come from the same run.
      - ff_hot, fast, 200 pF
    * - Phase margin at the rated source / sink current
      - at least 45 deg
-     - 50.0 / 62.8 deg
+     - 49.9 / 62.7 deg
      - ff_cold, fast, 1 nF
    * - Gain margin at the rated source / sink current
      - at least 10 dB
-     - 17.7 / 16.9 dB
-     - ff_cold, low power, 1 nF
+     - 17.7 / 17.1 dB
+     - ff_cold, fast
    * - Output noise density at 1 kHz, 200 pF and 1 nF (small-signal estimate)
      - at most 1000 nV/rtHz
      - 724 nV/rtHz
@@ -239,19 +238,19 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power, 1 nF
    * - Least supply rejection, 100 kHz to 100 MHz, 1 nF
      - at least 18 dB
-     - 19.6 dB at 1.9 MHz
+     - 19.5 dB at 1.9 MHz
      - ff_hot, fast
    * - Least supply rejection, 100 kHz to 100 MHz, 200 pF
      - at least 10 dB
-     - 9.60 dB at 4.2 MHz, unmet (Open items)
+     - 10.2 dB at 4.2 MHz
      - ss_cold, low power
    * - Line's move on a 20 mV supply step, 100 ns edges, 1 ohm source
      - within 3 mV
-     - 2.78 mV (1.53 mV at 1 nF)
+     - 2.74 mV (1.50 mV at 1 nF)
      - ss_cold, low power, 200 pF
    * - Recovery to 0.6 mV after the supply step
      - at most 3 us
-     - 2.47 us (0.46 us in fast speed)
+     - 2.47 us (0.47 us in fast speed)
      - ss_hot, low power
    * - Peak of out above inp at power-up, 1 nF
      - at most 20 mV
@@ -263,15 +262,15 @@ These rows gate CI like the specification's and come from the same run.
      - ff_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
-     - -21.4 uV
+     - -21.3 uV
      - ss_hot, low power, 1 nF
    * - Ripple under the kicks, 1 nF / 200 pF
      - at most 1.3 / 10 mV
-     - 0.94 / 8.38 mV
+     - 0.94 / 8.34 mV
      - ff_cold, fast / ss_cold, fast
    * - Recovery to 0.6 mV after the kicks
      - at most 0.7 us
-     - 0.667 us
+     - 0.683 us
      - ss_hot, low power, 1 nF
    * - LU.b, largest distance from an N+ area to a tie, drawn core
      - at most 20 um
@@ -312,15 +311,15 @@ Supply and power-up
 -------------------
 
 - Supply rejection: at least 57 dB at 1 kHz and 22.9 dB at 100 kHz; from 100 kHz to
-  100 MHz at least 19.6 dB at 1 nF and 9.6 dB at 200 pF (low power, ss_cold, 4.2 MHz).
-  A supply ripple stays within 0.6 mV on the line up to 5.7 mV at 1 nF or 1.8 mV at
+  100 MHz at least 19.5 dB at 1 nF and 10.2 dB at 200 pF (low power, ss_cold, 4.2 MHz).
+  A supply ripple stays within 0.6 mV on the line up to 5.7 mV at 1 nF or 1.9 mV at
   200 pF at any frequency in that range.
 - A 20 mV supply step with 100 ns edges, through 1 ohm of source impedance, moves the line
-  by at most 1.53 mV at 1 nF and 2.78 mV at 200 pF, and the line is back within 0.6 mV
-  within 0.46 us in fast speed and 2.47 us at low power.
+  by at most 1.50 mV at 1 nF and 2.74 mV at 200 pF, and the line is back within 0.6 mV
+  within 0.47 us in fast speed and 2.47 us at low power.
 - Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
   The output stays off until the bias runs, and out rises no more than 12.6 mV above inp
-  (1 nF) and 2.56 mV (200 pF). Out is ready within 12.3 us after the ramp. During a 1 us
+  (1 nF) and 2.56 mV (200 pF). Out is ready within 12.4 us after the ramp. During a 1 us
   ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
   decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
   once the buffer runs.
@@ -366,7 +365,7 @@ bench, same run). Fast speed, 1 nF; the gain-bandwidth is the lower of inp 0.55 
      - 1.054 / 1.096
      - 1.264 / 1.436
 
-The rising step is the row's figure (within 11.1 %); the falling step, which is printed
+The rising step is the row's figure (within 11.4 %); the falling step, which is printed
 only, agrees within 13.4 %. Both steps ring once past the 0.1 % band near their settling
 time, so a small change of damping moves the settling time by a whole ring; the model
 reads its capacitances at 1 MHz (design notes, A steadier line).
@@ -495,10 +494,6 @@ Open items
 
 ``signoff/pending`` holds the items that are not met, each with its reason:
 
-- The least supply rejection at 200 pF, low power, ss_cold reads 9.60 dB at 4.2 MHz against
-  the row's 10 dB. A larger low-power damping lifts it (12.6 dB with about 0.6 pF) but
-  lengthens the recovery after charge kicks past its 0.7 us row; the trade is in the design
-  notes (A steadier line).
 - The stage-1 headroom row misses at one crossing outside the specification's corners
   (-19.5 mV at ss, 1.08 V, 85 C, best-case passives), while the buffer tracks within
   1.3 mV and every loop margin holds there.

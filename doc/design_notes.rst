@@ -121,25 +121,25 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 1.84
+     - 1.85
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 2.09
+     - 2.08
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 1.50
+     - 1.54
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 1.66
+     - 1.69
 
 The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
 levels) and the 60 low-power ones. It now lies within 4 % of the budget (an earlier CI run,
@@ -149,7 +149,7 @@ samples are not the schematic's, and a sigma from 30 samples is itself uncertain
 13 %. The seeded draws change whenever devices are added to the netlist, so the samples of
 this run are not those of the earlier one; how much of the change is the draw and how much
 the lower bias currents was not separated. The worst of the fast-speed errors is now
-4.95 mV (ss_hot) and of the low-power errors 3.99 mV (ss_hot).
+-4.68 mV (ss_hot) and of the low-power errors -3.75 mV (ss_hot).
 
 The first circuit had a sigma of 5.9 mV because its mirror ran at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
@@ -208,7 +208,7 @@ doublet near gmC/CC (about 6 MHz), whose residue is about the relative mismatch,
 a 25 % residue decays to 0.1 % of the step in about 0.15 us, against 6 us allowed.
 
 The gain-bandwidth is gm1/(CC1 + CC2), about 4.1 pF in all. In the CI run it is 0.602 MHz
-at the worst corner in fast speed (ss_hot) and 0.285 MHz at low power. The spread between
+at the worst corner in fast speed (ss_hot) and 0.284 MHz at low power. The spread between
 corners (0.60 to 1.09 MHz) comes mostly from iref, which follows T/R.
 
 Inner loop and the load-step row
@@ -223,7 +223,7 @@ The fix is a 0.39 pF capacitor from ``out`` to V1, which damps that loop. It cos
 8 % of gain-bandwidth, so the CC units went from 14.5 um to 13.8 um, and in this version
 back to 14.5 um (A steadier line, below). The ``overshoot`` row (at most 25 %, the
 overshoot of a second-order response at about 45 degrees of phase margin) now reads at
-most 2.6 % (ff_hot, 1 nF, low power).
+most 2.9 % (ff_hot, 1 nF, low power).
 
 A steadier line: supply rejection and supply steps
 --------------------------------------------------
@@ -260,7 +260,7 @@ order of their share:
 - **The output stage's local loop damped at low power.** At low power with 200 pF the
   worst PSRR lay near 4 to 5 MHz, more than ten times the unity-gain frequency, where the
   local loop through CC1, CC2 and Cm peaks; the changes above hardly moved it there. xcd
-  (0.29 pF) in series with xrd (33 kohm) from V1 to vdd makes V1 resistive near that
+  (0.32 pF) in series with xrd (58 kohm) from V1 to vdd loads V1 with a loss near that
   frequency. The switch xmsd opens it in fast speed, where it would cost gain-bandwidth.
   Its gate is ``range_slow``, a copy of ``range`` from bias_dist that rises early in the
   fade to fast speed and falls late in the fade back, so that the switch closes when V1
@@ -286,6 +286,22 @@ through ``signoff sim``, one corner each):
      - 9.60 dB
      - 52.5 deg
      - 0.667 us
+   * - 14 um, 32 um stripes (64 kohm)
+     - 9.94 dB
+     - 52.7 deg
+     - 0.671 us
+   * - 14 um, 48 um stripes (96 kohm)
+     - 9.67 dB
+     - 52.9 deg
+     - 0.675 us
+   * - 14.5 um (0.32 pF), 28 um stripes (58 kohm)
+     - 10.17 dB
+     - 52.3 deg
+     - 0.683 us
+   * - 15 um, 32 um stripes
+     - 10.41 dB
+     - 52.0 deg
+     - 0.697 us
    * - 15.5 um, 18 um stripes
      - 10.50 dB
      - 51.4 deg
@@ -299,17 +315,17 @@ through ``signoff sim``, one corner each):
      - 48.2 deg
      - 0.836 us
 
-Without the damping the worst PSRR there was about 6 dB (schematic). Every size that
-lifts it to 10 dB costs the kick recovery its limit, so the smallest stands, and the row
-``psrr_worst_200p`` (at least 10 dB) is listed in ``signoff/pending`` with its figure. The
-recovery after the kicks is set by the low-power loop's own speed; a faster low-power
-loop, which would leave room for more damping, is not part of this version.
+Without the damping the worst PSRR there was about 6 dB (schematic). For a given capacitor
+the loss peaks near 60 kohm; a larger capacitor lifts the PSRR but lengthens the kick
+recovery towards its row (at most 0.7 us). 14.5 um and 58 kohm meet both, with little
+margin on either: 10 dB is the floor of the row, and the recovery is set by the
+low-power loop's own speed. A faster low-power loop, which would leave room for more
+damping and for the plan's aim of 18 dB at 200 pF, is not part of this version.
 
-
-In the CI run the worst PSRR from 100 kHz to 100 MHz is 19.6 dB at 1 nF (ff_hot, fast,
-1.9 MHz) and 9.60 dB at 200 pF (ss_cold, low power, 4.2 MHz), against 3.0 to 3.6 dB and
+In the CI run the worst PSRR from 100 kHz to 100 MHz is 19.5 dB at 1 nF (ff_hot, fast,
+1.9 MHz) and 10.2 dB at 200 pF (ss_cold, low power, 4.2 MHz), against 3.0 to 3.6 dB and
 -1.1 dB before. The 20 mV supply step with 100 ns edges through 1 ohm moves the line by at
-most 1.53 mV at 1 nF and 2.78 mV at 200 pF (ss_cold, low power), against 8.9 and 14 mV
+most 1.50 mV at 1 nF and 2.74 mV at 200 pF (ss_cold, low power), against 8.9 and 14 mV
 before, and the line is back within 0.6 mV within 2.47 us (low power) or 0.47 us (fast). The
 HCFC ratio reads 0.957 to 1.152, and the phase margin is at least 66.0 degrees.
 
@@ -318,7 +334,7 @@ model, and its settling time to 0.1 % jumped to the next ring: 16.5 to 20.5 % ab
 model's at ff_hot, ff_cold and ss_hot with 13.8 um CC units (model bench, extracted core,
 before the fix). Stripping the extracted wire capacitance of V1, or xcs, each brought it
 back (hand runs of the bench's deck on a copy of the extracted netlist). 14.5 um CC units
-damp that ring (model within 3.8 to 11.1 % over the corners in the CI run), at 8 % of
+damp that ring (model within 3.8 to 11.4 % over the corners in the CI run), at 8 % of
 gain-bandwidth, which the ``gbw_fast`` row can spare (0.602 MHz at ss_hot). The model
 now reads its capacitances at 1 MHz: at 100 kHz the vcp filter's 2 Mohm lets vcp follow e
 through xm6's gate capacitance, and e read as a negative capacitance of several pF.
@@ -416,7 +432,7 @@ temperature ends with worst-case passives. Figures from its run on this version
      - 0.659 MHz
      - ss_cold
    * - pm, gm (45 deg, 10 dB)
-     - 64.5 deg, 16.1 dB
+     - 64.4 deg, 16.5 dB
      - ff at 1.08 V, 85 C; ss, -40 C, best-case passives
 
 The headroom miss is listed in ``signoff/pending``. With best-case passives iref runs
@@ -585,8 +601,10 @@ Design failures met in this version
 - The low-power damping switch, driven by ``range`` itself, dumped the damping capacitor's
   charge into V1 on a range change and moved the line by -7.7 mV (range bench, schematic).
   Fixed by ``range_slow``, which closes the switch late in the fade to low power.
-- Larger damping capacitors lift the worst PSRR at 200 pF but lengthen the recovery after
-  the charge kicks past its row; the row ``psrr_worst_200p`` stays open (A steadier line).
+- The first damping, 0.29 pF with 33 kohm, left the worst PSRR at 200 pF and low power at
+  9.60 dB; larger capacitors lengthened the recovery after the charge kicks past its row.
+  A longer resistor (58 kohm, near the resistance of most loss) with 0.32 pF meets both
+  (A steadier line).
 - The headroom was first retuned on the schematic, which left the tail -1.2 mV short at
   ss_hot on the extracted core. Retuned on the extracted core.
 - The model read a negative capacitance at e once vcp was filtered, and stopped with an

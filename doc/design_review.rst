@@ -116,14 +116,14 @@ run is named.
      - Mirror of 128 um2 a side, bleed scaled with range, pair current doubled. The
        offset budget in the design notes lies within 4 % of the 30-sample sigma of the
        extracted core.
-     - ``mc_offset``: sigma 1.84 mV (ss_cold) and 2.09 mV (ss_hot), worst 4.95 mV.
+     - ``mc_offset``: sigma 1.85 mV (ss_cold) and 2.08 mV (ss_hot), worst -4.68 mV.
      - fixed
    * - C2
      - Low-power offset twice as bad and no row on it (sigma 11.9 mV at ss_cold).
      - serious
      - Every stage-1 current, the bleed included, scales with range.
      - Row ``mc_offset_lp`` (``offset`` bench, 30 samples, ss_cold and ss_hot): sigma
-       1.50 and 1.66 mV, worst 3.99 mV.
+       1.54 and 1.69 mV, worst -3.75 mV.
      - fixed
    * - C3
      - The vcn follower ran on a difference of currents and starved (5 nA for one
@@ -145,7 +145,7 @@ run is named.
      - serious
      - Load-step bench; the step found a local loop ringing at 200 pF, low power
        (33 % overshoot on the extracted core), damped by 0.39 pF from out to V1.
-     - Row ``overshoot`` (at most 25 %): worst 2.6 %.
+     - Row ``overshoot`` (at most 25 %): worst 2.9 %.
      - fixed
    * - C6
      - Device probes into the core fail after extraction.
@@ -159,7 +159,7 @@ run is named.
      - moderate
      - Pair current doubled, CC from units sized for 0.65 MHz at the worst corner, later
        enlarged to 14.5 um units for the step's damping (design notes).
-     - ``gbw_fast``: 0.602 MHz (ss_hot); ``gbw_lp``: 0.285 MHz.
+     - ``gbw_fast``: 0.602 MHz (ss_hot); ``gbw_lp``: 0.284 MHz.
      - fixed
    * - C8
      - Headroom judged against four thermal voltages.
@@ -229,14 +229,14 @@ run is named.
      - vcp held to vss above 0.1 MHz by an RC in bias_dist, 0.8 pF from vdd into f, a
        cascoded beta multiplier, a larger vcn bypass and a switched RC that damps the
        output stage's local loop at low power (design notes, A steadier line). Worst PSRR
-       from 100 kHz to 100 MHz now 19.6 dB at 1 nF (ff_hot, fast) and 9.60 dB at 200 pF
-       (ss_cold, low power, near 4 MHz); the 20 mV step moves the line by at most 1.53 mV
-       at 1 nF and 2.78 mV at 200 pF (ss_cold, low power), back within 0.6 mV in 2.47 us.
+       from 100 kHz to 100 MHz now 19.5 dB at 1 nF (ff_hot, fast) and 10.2 dB at 200 pF
+       (ss_cold, low power, near 4 MHz); the 20 mV step moves the line by at most 1.50 mV
+       at 1 nF and 2.74 mV at 200 pF (ss_cold, low power), back within 0.6 mV in 2.47 us.
      - Rows ``psrr_worst_1n`` (at least 18 dB), ``psrr_worst_200p`` (at least 10 dB),
        ``supply_step_peak`` (within 3 mV) and ``supply_step_recover`` (at most 3 us), both
        speeds, every corner; ``tests/test_psrr.py``, ``tests/test_supply_step.py``.
-     - fixed at 1 nF and in fast speed; 200 pF at low power open in ``signoff/pending``
-       (9.60 against 10 dB)
+     - fixed; 200 pF at low power meets the 10 dB floor with 0.2 dB to spare, not the
+       plan's aim of 18 dB
    * - D2
      - The noise rows looked at 1 nF only, and their limit (300 uV) came from the figure,
        not from a converter: 264 uV at 200 pF (ff_hot, fast) was never tabled, and at
@@ -257,7 +257,7 @@ run is named.
        buffer runs. out now peaks at most 12.6 mV above inp (ff_hot, fast, 1 nF, 1 us
        ramp) and 2.56 mV on 200 pF.
      - Rows ``startup_peak`` and ``startup_peak_200p`` (at most 20 mV, 1 us and 1 ms
-       ramps, both speeds, every corner); ``startup`` row (12.3 us, ss_cold, low power);
+       ramps, both speeds, every corner); ``startup`` row (12.4 us, ss_cold, low power);
        ``tests/test_startup.py``.
      - fixed
    * - D4
@@ -291,9 +291,9 @@ run is named.
      - e made ground-referenced above 0.1 MHz (vcp filtered to vss) and the remaining
        current into V1 returned at f through 0.8 pF from vdd. The HCFC ratio, the pole at
        f and the inner loop's damping were rerun at every corner: the ratio reads 0.957 to
-       1.152, the phase margin at least 66.0 deg and the gain margin 16.6 dB, the
-       load-step overshoot at most 2.64 %.
+       1.152, the phase margin at least 66.0 deg and the gain margin 16.9 dB, the
+       load-step overshoot at most 2.9 %.
      - Rows ``hcfc_ratio``, ``pm``, ``gm``, ``overshoot``, ``ring``, ``psrr_worst_*``,
        ``supply_step_*``, every corner.
-     - fixed, except as D1
+     - fixed
 

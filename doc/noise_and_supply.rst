@@ -38,24 +38,24 @@ deck sets the sparse solver.
      - 1 Hz to 10 MHz, 1 nF, fast / low power (uV rms)
    * - tt
      - 601 / 474
-     - 205 / 179
-     - 199 / 165
+     - 205 / 177
+     - 199 / 164
    * - ss_cold
      - 471 / 372
-     - 162 / 145
-     - 154 / 129
+     - 162 / 143
+     - 154 / 128
    * - ss_hot
      - 687 / 532
-     - 220 / 187
-     - 214 / 171
+     - 221 / 185
+     - 214 / 170
    * - ff_cold
      - 507 / 407
-     - 182 / 168
-     - 180 / 156
+     - 182 / 166
+     - 180 / 155
    * - ff_hot
      - 724 / 568
-     - 255 / 221
-     - 251 / 203
+     - 255 / 220
+     - 251 / 202
 
 The density at 1 kHz is the same at both loads. 200 pF adds 2 to 10 % to the integrated
 noise, because the closed loop's peak near its unity-gain frequency moves up with a
@@ -93,40 +93,40 @@ frequency. The 1 kHz and 100 kHz figures at 200 pF lie within 0.2 dB of the 1 nF
    * - tt
      - 64.9 / 59.9
      - 30.7 / 24.5
-     - 21.8 (2.0) / 23.4 (0.20)
-     - 14.7 (10.6) / 13.2 (4.7)
+     - 21.7 (2.0) / 23.4 (0.21)
+     - 14.7 (10.6) / 13.7 (4.7)
    * - ss_cold
      - 64.4 / 58.2
      - 31.7 / 25.4
-     - 22.5 (2.7) / 20.9 (1.6)
-     - 11.1 (9.4) / 9.6 (4.2)
+     - 22.4 (2.7) / 21.2 (1.6)
+     - 11.1 (9.4) / 10.2 (4.2)
    * - ss_hot
      - 61.4 / 57.2
-     - 29.2 / 22.9
-     - 19.7 (1.4) / 22.0 (0.89)
-     - 14.6 (8.9) / 13.3 (3.8)
+     - 29.1 / 22.9
+     - 19.7 (1.4) / 22.1 (0.21)
+     - 14.5 (8.9) / 13.7 (4.0)
    * - ff_cold
      - 68.7 / 63.0
-     - 32.4 / 26.2
-     - 23.9 (2.5) / 24.3 (0.24)
-     - 15.0 (12.6) / 13.6 (6.0)
+     - 32.3 / 26.2
+     - 23.8 (2.5) / 24.3 (0.24)
+     - 15.0 (12.6) / 13.9 (6.0)
    * - ff_hot
      - 67.5 / 62.6
-     - 32.1 / 24.8
-     - 19.6 (1.9) / 21.7 (0.33)
-     - 16.4 (11.2) / 15.5 (5.3)
+     - 32.0 / 24.8
+     - 19.5 (1.9) / 21.7 (0.33)
+     - 16.3 (11.2) / 15.8 (5.3)
 
 Below the unity-gain frequency the rejection follows the loop gain. What reaches the
 open loop is now small: vcp is held to vss above 0.1 MHz, so CC1 no longer pulls the
 supply into V1, and xcs returns V1's remaining supply current at f (design notes, A
-steadier line). At 1 nF the least PSRR lies near the unity-gain frequency, 19.6 dB or
+steadier line). At 1 nF the least PSRR lies near the unity-gain frequency, 19.5 dB or
 more. At 200 pF it lies where the output stage's local loop peaks, 4 to 6 MHz at low
 power and 9 to 13 MHz in fast speed; at low power the switched RC from V1 to vdd damps
-that loop, but not to 10 dB at ss_cold (9.6 dB, listed in ``signoff/pending``).
+that loop, to 10.2 dB at ss_cold.
 
 A supply ripple of amplitude a at the least-PSRR frequency reaches the line as a times
 10^(-PSRR/20): the line stays within 0.6 mV (0.1 % of 0.6 V) for a ripple up to 5.7 mV at
-1 nF and up to 1.8 mV at 200 pF at any frequency from 100 kHz to 100 MHz, up to 8.4 mV at
+1 nF and up to 1.9 mV at 200 pF at any frequency from 100 kHz to 100 MHz, up to 8.4 mV at
 100 kHz and up to 0.43 V at 1 kHz (small-signal, worst corner and speed).
 
 Supply steps
@@ -148,35 +148,35 @@ until the line stays within 0.6 mV of its settled level.
      - Recovery, 1 nF
      - Recovery, 200 pF
    * - tt
-     - 1.18 / 1.26
-     - 1.37 / 2.17
+     - 1.20 / 1.24
+     - 1.38 / 2.14
      - 0.34 / 2.01
-     - 0.24 / 2.01
+     - 0.25 / 2.01
    * - ss_cold
-     - 1.14 / 1.47
-     - 1.28 / 2.78
-     - 0.25 / 2.07
-     - 0.14 / 2.02
+     - 1.15 / 1.44
+     - 1.30 / 2.74
+     - 0.26 / 2.07
+     - 0.14 / 2.03
    * - ss_hot
-     - 1.46 / 1.53
-     - 1.75 / 2.57
-     - 0.46 / 2.47
+     - 1.47 / 1.50
+     - 1.76 / 2.54
+     - 0.47 / 2.47
      - 0.39 / 2.47
    * - ff_cold
-     - 0.94 / 1.06
-     - 1.02 / 1.72
+     - 0.96 / 1.04
+     - 1.03 / 1.70
      - 0.25 / 1.56
      - 0.14 / 1.55
    * - ff_hot
-     - 1.38 / 1.38
-     - 1.58 / 2.00
+     - 1.39 / -1.37
+     - 1.60 / 1.97
      - 0.35 / 1.61
      - 0.27 / 1.62
 
 Before this version the same step moved the line by -8.4 and +8.9 mV (tt, fast, 1 nF) and
 by 14 mV (ss_cold, low power, 200 pF). The moves are now positive on the rising edge and
-negative on the falling one, within 0.3 mV of each other. At low power the line takes 1.55
-to 2.47 us to return within 0.6 mV, in fast speed at most 0.46 us; the slow part of the
+negative on the falling one, within 0.3 mV of each other. At low power the line takes 1.5
+to 2.5 us to return within 0.6 mV, in fast speed at most 0.47 us; the slow part of the
 low-power recovery was not traced to a node.
 
 Charge kicks
@@ -200,19 +200,19 @@ until the output stays within 0.6 mV (0.1 % of 0.6 V) of its idle level (recover
    * - fast, 1 nF
      - -17.6 (ss_hot)
      - 0.941 (ff_cold)
-     - 0.186 (ss_hot), 0 at the other corners
+     - 0.189 (ss_hot), 0 at the other corners
    * - low power, 1 nF
-     - -21.4 (ss_hot)
-     - 0.901 (ff_cold)
-     - 0.667 (ss_hot)
+     - -21.3 (ss_hot)
+     - 0.903 (ff_cold)
+     - 0.683 (ss_hot)
    * - fast, 200 pF
      - -14.8 (ss_hot)
-     - 8.38 (ss_cold)
+     - 8.34 (ss_cold)
      - 0.114 (ss_cold)
    * - low power, 200 pF
-     - -21.0 (ss_hot)
-     - 5.05 (ff_cold)
-     - 0.472 (ss_hot)
+     - -20.9 (ss_hot)
+     - 5.09 (ff_cold)
+     - 0.482 (ss_hot)
 
 No loop can answer within a 10 ns kick, so the load capacitor alone gives the charge and
 each kick moves the line by Q/C, 1 mV on 1 nF and 5 mV on 200 pF. The ripple is close to
@@ -226,12 +226,12 @@ line sits about Q/2C either side of its idle level during the burst (-0.57 to +0
 in an earlier run), so it stays within the band. In fast speed it also stays there after
 the burst at four corners, and its recovery reads 0 (0.19 us at ss_hot). At low power the
 loop is still delivering the average draw when the kicks stop, so the line rises past the
-band and is back within 0.67 us (ss_hot), against 0.45 us before this version. The
+band and is back within 0.68 us (ss_hot), against 0.45 us before this version. The
 low-power damping lengthens that recovery as it grows, which bounds its size (design notes,
 A steadier line). At 200 pF the line was outside the band for 55 to 91 % of every 100 ns
 period in an earlier run. A converter on 200 pF that
 needs the line within 0.1 % at its bit decisions must either keep each kick near 0.12 pC
-or decide later than the recovery time after a kick (up to 0.47 us here).
+or decide later than the recovery time after a kick (up to 0.48 us here).
 
 Rows
 ----
@@ -265,15 +265,15 @@ Rows
      - half the loop gain gives 16.9
    * - ``psrr_worst_1n``
      - at least 18 dB
-     - 19.6 (ff_hot, fast, 1.9 MHz)
+     - 19.5 (ff_hot, fast, 1.9 MHz)
      - the plan's aim; the cancellation without the vcp filter gave 11 to 12 dB
    * - ``psrr_worst_200p``
      - at least 10 dB
-     - 9.60 (ss_cold, low power, 4.2 MHz), unmet, in ``signoff/pending``
-     - the floor the specification's plan sets; the damping's trade is in the design notes
+     - 10.2 (ss_cold, low power, 4.2 MHz)
+     - the floor the plan sets; the damping's trade is in the design notes
    * - ``supply_step_peak``
      - within 3 mV
-     - 2.78 (ss_cold, low power, 200 pF)
+     - 2.74 (ss_cold, low power, 200 pF)
      - 1 nF stays within the plan's 2.5 mV; before this version 14 mV
    * - ``supply_step_recover``
      - at most 3 us
@@ -281,7 +281,7 @@ Rows
      - twice the vcp filter's time constant gives 3 us
    * - ``burst_droop``
      - within 35 uV
-     - -21.4 uV (ss_hot, low power, 1 nF)
+     - -21.3 uV (ss_hot, low power, 1 nF)
      - 2 pC kicks gave -42.0 uV (ss_hot, earlier run)
    * - ``burst_ripple_1n``
      - at most 1.3 mV
@@ -289,11 +289,11 @@ Rows
      - 2 pC kicks gave 1.84 (ss_hot, earlier run)
    * - ``burst_ripple_200p``
      - at most 10 mV
-     - 8.38 (ss_cold, fast)
+     - 8.34 (ss_cold, fast)
      - Q/C is 5 mV, 2 pC kicks gave 12.99 (ss_hot, earlier run)
    * - ``burst_recover``
      - at most 0.7 us
-     - 0.667 (ss_hot, low power, 1 nF)
+     - 0.683 (ss_hot, low power, 1 nF)
      - half the loop bandwidth gives about 0.9
 
 The 2 pC figures come from a scratch run at ss_hot of a copy of the burst deck with

@@ -178,7 +178,7 @@ at tt after the change (32.3 mV least margin, 4.99 uA).
 With this version's low-power damping
 -------------------------------------
 
-The low-power damping of the output stage's local loop (0.29 pF and 33 kohm from V1 to
+The low-power damping of the output stage's local loop (0.32 pF and 58 kohm from V1 to
 vdd, design notes, A steadier line) is switched by xmsd, on at low power only. Switched by
 ``range`` itself, the switch closed at the start of the fade to low power while V1 still sat
 at its fast-speed level, and the charge on the damping capacitor moved the line by
@@ -196,7 +196,7 @@ gives, worst over both loads:
      - Peak (mV)
      - Recovery (us)
    * - tt
-     - -2.96
+     - -2.98
      - 13.1
    * - ss_cold
      - 2.53
@@ -205,10 +205,10 @@ gives, worst over both loads:
      - 3.23
      - 14.7
    * - ff_cold
-     - -2.60
+     - -2.62
      - 11.0
    * - ff_hot
-     - -3.81
+     - -3.83
      - 13.6
 
 The recovery grew by 2 to 3 us against the table above, which was run before the bias
