@@ -233,8 +233,7 @@ vcp + Vsg6, and vcp was derived from vdd, so e followed vdd and CC1 pulled
 s(CC1 + Cm) v out of V1. The open loop then passed about (CC1 + Cm)/(CC1 + CC2 + Cm) =
 0.51 of the supply to the line (-5.8 dB), and near the unity-gain frequency the loop no
 longer took it out. A capacitor from V1 to vdd does not cut this path: it carries no
-current while V1 follows vdd and only lowers the non-dominant pole. Four changes, in the
-order of their share:
+current while V1 follows vdd and only lowers the non-dominant pole. The changes:
 
 - **vcp held to vss above 0.1 MHz.** The diode node of the vcp branch in bias_dist is now
   ``vcpd``, and vcp is taken from it through 2 Mohm of rhigh (xrcf) into 0.75 pF of
@@ -271,7 +270,7 @@ order of their share:
 The damping's size is a trade between the worst PSRR at low power with 200 pF and two rows
 that were met before it: the phase margin at the rated source current (``load_pm_source``,
 least at ff_cold, low power, 1 nF) and the recovery after the charge kicks
-(``burst_recover``, at most 0.7 us, least at ss_hot, low power, 1 nF). Four sizes were run
+(``burst_recover``, at most 0.7 us, least at ss_hot, low power, 1 nF). Eight sizes were run
 on the extracted core with 14.5 um CC units (``psrr``, ``loadstab``, ``burst`` benches
 through ``signoff sim``, one corner each):
 
