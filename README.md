@@ -126,13 +126,14 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 everything that failed is on the pending list.
 
 The whole CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-25) took 734 s to 821 s over four runs. Of that, the 607 runs of
-`signoff run signoff/refbuf.toml` (the model bench once at each corner among them, about
-60 s each) took 695 s to 775 s, and
-`signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its row and the layout fault)
-about 20 s. The slowest single runs were the `kick` decks at ff_hot, about 57 s each,
-whose 45 us record at a 2 ns step holds the load step long enough to settle. The mismatch
-rows run the AC sweep and the short transients only.
+2026-12-25) took 646 s. Of that, the 662 runs of `signoff run signoff/refbuf.toml` (the
+model bench once at each corner among them) took 592 s for the rows and 4 s for the
+faults, `signoff run signoff/amp_core.toml` (DRC, LVS, extraction, its rows and the layout
+fault) about 20 s, and the model's tests 33 s. The slowest single runs, timed from the
+first to the last file that each wrote, were the model bench at ss_cold (90 s) and at the
+other corners (70 s to 85 s), then the `kick` decks at ss_hot and ss_cold (about 34 s
+each), whose 45 us record holds the load step long enough to settle, and the `burst`
+decks (about 29 s). The mismatch rows run the AC sweep and the short transients only.
 
 ## Layout of the project
 
