@@ -20,7 +20,7 @@ xr_source source vss vss rppd w=1u l=45.2u b=0
 
 * NMOS cascodes
 * Without them the wide devices and the output copy took the supply on their drains, and iref
-* moved by 84 %/V of vdd, which every stage current followed. Their gate ngc comes from a
+* moved by 38 %/V of vdd (5.5 %/V with them, DC sweep at tt), which every stage current followed. Their gate ngc comes from a
 * copy of the branch current into two stacked unit diodes, outside the loop, because a
 * diode stacked inside it kept ngspice's operating point from converging at ss_cold.
 xn_wcas  pgate ngc   w      vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

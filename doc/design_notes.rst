@@ -356,7 +356,8 @@ A bias-ready hold now keeps the output PMOS off until the bias runs:
   after the start of a 1 us ramp (ff_cold to ss_cold), once the cascode gate vcn has
   settled.
 - amp_core holds V1 at vdd through xmh (1u/0.5u PMOS, gate ``ready``) while ``ready`` is
-  low. Once ``ready`` is at vdd, xmh is off and leaks at most 20 pA (ss_hot).
+  low. Once ``ready`` is at vdd, xmh is off and leaks at most 0.31 nA (ff_hot; 22 pA at ss_hot;
+  the device alone with 0.5 V across it, scratch run).
 
 Once the buffer runs, the hold draws only the pull-up's 50 to 175 nA (ss_hot to ff_cold).
 These timings and currents come from a scratch run of the schematic with device probes at

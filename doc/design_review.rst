@@ -166,7 +166,7 @@ run is named.
      - moderate
      - Each device against its own vdss from the kit's model; loop gain at 10 Hz.
      - Rows ``headroom`` (4.73 mV at ss_hot) and ``a0`` (81.5 dB at ss_hot).
-     - fixed at the five corners, open at two crossings
+     - fixed at the five corners, open at one crossing
    * - C9
      - The kit deck's LU.b is weaker than the rule.
      - moderate

@@ -301,6 +301,6 @@ The 2 pC figures come from a scratch run at ss_hot of a copy of the burst deck w
 
 Not run: mismatch samples and the crossings of the ranges for these rows, supply rejection,
 supply steps and kicks at other input levels than 0.6 V, AC on vss, supply edges other
-than 100 ns, and kicks that push charge into the line. The burst runs take up to about 34 s
-each, 20 runs a full pass, the supply-step runs up to about 7 s, the noise and
+than 100 ns, and kicks that push charge into the line. In the CI run of this version the burst runs took
+23 to 29 s each, 20 runs a full pass, the supply-step runs 5 to 6 s, the noise and
 supply-rejection runs about 2 s each.
