@@ -19,8 +19,12 @@ def main():
     parser.add_argument("data", help="wrdata file of time, out, supply at the pin")
     parser.add_argument("--first-edge", metavar="T", type=waveform.spice_number, required=True,
                         help="start of the first supply edge")
-    parser.add_argument("--last-edge", metavar="T", type=waveform.spice_number, required=True,
-                        help="end of the last supply edge (the end of the one edge for a step)")
+    last_edge = parser.add_mutually_exclusive_group(required=True)
+    last_edge.add_argument("--last-edge", metavar="T", type=waveform.spice_number,
+                           help="end of the last supply edge (the end of the one edge for a step)")
+    last_edge.add_argument("--after", metavar="T", type=waveform.spice_number,
+                           help="time from the end of the last supply edge to the end of the record, "
+                                "for a deck whose edges move with its case")
     parser.add_argument("--level", metavar="V", type=waveform.spice_number, required=True,
                         help="input level of the deck, which each settled output must lie within 10 mV of")
     parser.add_argument("--band", metavar="V", type=waveform.spice_number, default=1e-3,
@@ -32,7 +36,8 @@ def main():
             raise MeasureError("--band must be positive")
         time, out, supply = waveform.read_columns(options.data, 3)
         start, end = time[0], time[-1]
-        first, last = options.first_edge, options.last_edge
+        first = options.first_edge
+        last = options.last_edge if options.after is None else end - options.after
         if not start < first <= last < end:
             raise MeasureError(f"{options.data}: the record ({start:g} s to {end:g} s) must hold "
                                "the first-edge and last-edge times in that order")

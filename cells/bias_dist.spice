@@ -1,5 +1,5 @@
 * refbuf bias distribution: master current of one or four units, switched by range
-.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready
+.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2
 
 * reference input
 * 2u/2u diode for iref, also the gate of the constant PMOS sources in amp_core
@@ -78,9 +78,10 @@ xrcf  vcpd   vcp   vss rhigh w=0.5u l=50u b=11
 xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
 
 * bias ready
-* ready holds the output stage off in amp_core until the master current runs, and then rises
-* slowly, because the cascode gate vcn settles about 2 us after the master current at tt
-* (0.5 pF charged by 0.14 master). The pull-up is the only current drawn once the buffer runs.
+* ready holds the output stage off in amp_core while the master current is missing or the
+* supply is low (supervisor below), and then rises slowly from vss. Its charge-up copies the
+* cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready 80 fF from a 0.15u/8u
+* one, so ready arrives with vcn even where vb2 is still settling.
 * 0.15u/60u pull-up, 50 to 175 nA over the corners
 xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 6.7u/2u, one finger of the master diode, so half the master current overpowers the pull-up
@@ -92,4 +93,47 @@ xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 55 fF, about 80 fF on ready with the hold device's gate and the wire
 xcrd  ready   vss     cap_cmim w=6u l=6u
+
+* vcp clamp
+* A fast fall of vdd leaves the filtered vcp behind, which cuts the PMOS cascodes off and
+* lets the output PMOS drive the line to the supply (+481 mV for 1.32 to 1.08 V at ss_cold).
+* The comparator pulls vcp down once it stands about 40 mV above vcpd, so small supply
+* changes still see the filter. It acts only while ready is high: on the return from a dip
+* its mirror comes up before its tail and would pull vcp to vss.
+* 0.3u/4u tail of 0.15 iref. With 0.1 iref the clamp came too late on the fall to 0.7 V at
+* ff_cold (+30 mV against +9 mV at 200 pF, fast speed).
+xkt   kt    vbn   vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 1u/2u against 3u/2u, so the vcp side takes a quarter of the tail when vcp equals vcpd
+xk1   kd    vcp   kt  vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk2   vdd   vcpd  kt  vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 1u/1u into 2u/1u against a sink of the whole tail, so clo trips at half the tail on the vcp side
+xk3   kd    kd    vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk4   clo   kd    vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk5   clo   vbn   vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/4u sinks a few microamps, enough to follow 0.24 V in 100 ns without a deep overshoot
+xkp   vcp   clo   ke  vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xke   ke    ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* supply supervisor
+* vok falls once vdd is below about vbn plus the sense device's Vsg, 0.78 to 0.93 V over the
+* corners (DC sweep of the schematic), near the buffer's own limit of 0.81 to 0.92 V, where
+* the line moves by 1 mV. xsu then pulls starved up, which clears ready and holds both output
+* devices.
+* 0.5u/2u sense against a 0.3u/20u sink of 0.03 iref
+xsv   vok   vbn   vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsk   vok   vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsu   starved vok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* After a collapse of the supply the master current is back within 0.2 us, before the
+* supervisor's own bias, so neither sees the event. 0.1 pF from vdd kicks starved high while
+* the supply returns, which clears ready from wherever the collapse left it.
+xck   starved vdd cap_cmim w=8u l=8u
+
+* output NMOS release
+* hold2 follows ready's inverse: it is held at vdd while ready is low, and once ready has
+* released V1 it falls slowly, so amp_core lets V2's sources in after V1.
+* 0.3u/0.5u, the hold device's length, so it lets go with V1
+xq1   hold2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/20u sink of 0.03 iref into 0.3 pF
+xq2   hold2 vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcq   hold2 vss   cap_cmim w=14u l=14u
 .ends

@@ -55,6 +55,17 @@ def test_dip_with_known_peak(tmp_path, wrdata, bench):
     assert result.figures["dip_supply_min_v"] == pytest.approx(0.9)
 
 
+def test_last_edge_from_the_end(tmp_path, wrdata, bench):
+    # The record ends 10.8 us after the last edge, so --after 10.8u names the same edge as
+    # --last-edge 9.2u, and 1 us earlier moves the recovery by 1 us
+    columns = record((-3e-3, 0.5e-6, FIRST), (4e-3, 1e-6, LAST))
+    same = measure(wrdata, bench, tmp_path, columns, ["--first-edge", "3u", "--after", "10.8u", "--level", "0.6"])
+    assert same.code == 0, same.stderr
+    assert same.figures["dip_recover_us"] == pytest.approx(math.log(4), rel=0.01)
+    later = measure(wrdata, bench, tmp_path, columns, ["--first-edge", "3u", "--after", "11.8u", "--level", "0.6"])
+    assert later.figures["dip_recover_us"] == pytest.approx(math.log(4) + 1, rel=0.01)
+
+
 def test_line_only_falls(tmp_path, wrdata, bench):
     # The line ends 0.3 mV low, so its highest point after the first edge is still below the level before
     time, out, vdd = record((-5e-3, 0.5e-6, FIRST), (-2e-3, 0.4e-6, LAST))
