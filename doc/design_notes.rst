@@ -373,7 +373,7 @@ Layout
 ------
 
 ``layout/amp_core.py`` draws the core from the kit's PCells (PNG in
-``doc/amp_core_layout.png``, 146.8 x 115.1 um, 16 900 um2). The pair is split into two units a side in an
+``doc/amp_core_layout.png``, 146.8 x 116.3 um, 17 100 um2). The pair is split into two units a side in an
 ABBA row with dummies, the follower xm1r beside it. The mirror is 32 two-finger units in an
 alternating row with a dummy at each end, the PMOS cascodes ABAB BABA, the NMOS cascodes
 ABBA. CC1 and CC2 form a 3 x 5 array of equal units with two dummies whose plates are both
@@ -383,7 +383,9 @@ follower loop, the vcn bypass and out-to-V1) sit right of the NMOS rows. The sup
 cancellation xcs, the low-power damping xcd and its resistor xrd sit left of the CC array
 on the array's channel, so that their v1 and vdd tracks stay short; the damping switch
 xmsd and the power-up hold xmh end the first PMOS row, whose channel carries ``nk``,
-``range_slow`` and ``ready``.
+``range_slow``, ``ready`` and ``hold2``. The output NMOS hold xs2 sits in the same row just
+left of xm13 and xm14, and its drain meets their sources on the ``s2`` track, which lies
+next to ``vdd`` so that the three straps stay short.
 
 The kit's deck finds no error (its density and antenna rules are not run by signoff) and
 LVS matches (``signoff run signoff/amp_core.toml``). LU.b is also measured by

@@ -85,7 +85,7 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | rppd noise over an ordinary resistor's (own) | bare resistors | 1.000 | every corner | 0.9 to 1.1 | rppd_noise |
 | LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | lub_amp_core |
 
-amp_core (146.8 x 115.1 um, 16 900 um2) passes the kit's DRC deck with no error and matches
+amp_core (146.8 x 116.3 um, 17 100 um2) passes the kit's DRC deck with no error and matches
 its schematic in LVS (`signoff run signoff/amp_core.toml`, SIGNOFF PASS). `signoff run
 signoff/refbuf.toml` ends in SIGNOFF PASS: every row of the specification and every row of
 our own is met. `signoff/pending`, which CI prints, holds the `tool:` row on the kit deck's
