@@ -85,12 +85,13 @@ xm10 n9   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xm11 v2   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * V2 source: 0.6u/2u from iref holds part of the output current in low-power speed,
 * 3.8u/2u from the master scales the rest, so V1 rises with stage 1 at low power
-xm13 v2   vbp   s2  vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm14 v2   vb2   s2  vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u pd=8.28u
-* Output NMOS hold: while hold2 is high the switch cuts V2's sources, so the output NMOS
-* leaves the line alone. hold2 falls slowly after V1 is released, and the 1u/1u switch then
-* lets the sources in over about a microsecond, while the loop brings V1 down to its level.
-xs2  s2   hold2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 v2   vbp   vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u pd=8.28u
+* Output NMOS hold: while hold2 is high, 1u/0.5u pulls V2 to vss against its sources, so the
+* output NMOS leaves the line alone. hold2 falls slowly after V1 is released, so V2 comes up
+* after V1 has started down. A switch in V2's sources instead cost the sink current and the
+* headroom above V1 through its drop.
+xh2  v2   hold2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1u/0.5u diode sets the output NMOS current
 xm12 v2   v2    vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
