@@ -56,12 +56,12 @@ class Row:
 ROWS = {
     "n1": Row("n1", +1, [PAIR, ["xm0r"], ["xm7r"]],
               ["t", "b", "f", "inp", "fb", "vss", "x", "tr", "vcn", "nr"]),
-    "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12"], ["xmon"]],
-              ["vss", "b", "f", "t", "vtail", "vbleed", "vcn", "d", "v1", "n9", "v2", "out"]),
-    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xs2", "xm13", "xm14"], ["xmrp"], ["xmrf", "xmrs"],
+    "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12", "xh2"], ["xmon"]],
+              ["b", "vss", "f", "t", "vtail", "vbleed", "vcn", "d", "v1", "n9", "v2", "out", "hold2"]),
+    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xm13", "xm14"], ["xmrp"], ["xmrf", "xmrs"],
                          ["xmsd"], ["xmh"]],
-              ["vdd", "s2", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr",
-               "nk", "range_slow", "ready", "hold2"]),
+              ["vdd", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr",
+               "nk", "range_slow", "ready"]),
     "p2": Row("p2", -1, [MIRROR], ["vdd", "c", "e", "d"], shared=True),
 }
 
