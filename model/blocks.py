@@ -13,13 +13,32 @@ sys.path.insert(0, str(ROOT / "benches"))
 import waveform  # noqa: E402
 from waveform import spice_number  # noqa: E402
 
-# model nodes of amp_core, and the frequencies the admittances are read at. Capacitances are
-# read at 1 MHz, near the unity-gain frequency and well above the 0.1 MHz corner of the vcp
-# filter in bias_dist: at 100 kHz its 2 Mohm lets vcp follow e through xm6's gate
-# capacitance, and e then reads as a negative capacitance of several pF.
-NODES = ["e", "f", "v1", "v2", "out"]
-DRIVES = ["fb"] + NODES
+# model nodes, and the frequencies the admittances are read at. vcp, the PMOS cascodes' gate,
+# is a node of its own: bias_dist filters it through 2 Mohm, so it is no AC ground, and held
+# or driven like the others it keeps every other entry free of its filter. Capacitances are
+# read at 1 MHz, near the unity-gain frequency.
+NODES = ["e", "f", "v1", "v2", "out", "vcp"]
+# The NMOS cascodes' gate vcn is driven by the replica from inp, so it is a column only: the
+# currents that it drives into the model nodes held still.
+DRIVES = ["fb"] + NODES + ["vcn"]
 LOW, CAP, HIGH = 1e3, 1e6, 2e6
+
+# bias nets that amp_core takes from bias_dist, named in the top cell rather than in the core
+BIAS_NETS = {"vcp"}
+
+
+def rows_of(drive):
+    """The nets whose currents the copy that drives drive reads: the model nodes, and the driver."""
+    return (["fb"] if drive == "fb" else []) + NODES + (["vcn"] if drive == "vcn" else [])
+
+
+def net_name(node, copy):
+    """The net of a model node in the copy x_COPY of the buffer."""
+    if node == "out":
+        return f"out_{copy}"
+    if node in BIAS_NETS:
+        return f"x_{copy}.{node}"
+    return f"x_{copy}.xcore.{node}"
 
 
 class BlockError(Exception):
@@ -125,8 +144,8 @@ def admittance_deck(header, netlist, speed, vin):
     saves = []
     for drive in DRIVES:
         k = f"_{drive}"
-        net = {"fb": f"fb{k}", "out": f"out{k}"}
-        net.update({node: f"x{k}.xcore.{node}" for node in NODES if node != "out"})
+        net = {"fb": f"fb{k}"}
+        net.update({node: net_name(node, drive) for node in NODES + ["vcn"]})
         lines += [f"rin{k} ins inp{k} 1k",
                   f"x{k} vdd 0 inp{k} fb{k} out{k} range refbuf",
                   "* the inductor closes the loop at DC only",
@@ -134,11 +153,11 @@ def admittance_deck(header, netlist, speed, vin):
         if drive != "fb":
             lines.append(f"cfb{k} fb{k} 0 1")
         columns = []
-        for node in DRIVES:
+        for node in rows_of(drive):
             if node == drive:
                 lines += [f"cd{k} {net[node]} d{k} 1", f"vd{k} d{k} 0 dc 0 ac 1"]
                 columns.append(f"i(vd{k})")
-            elif node != "fb":
+            else:
                 lines += [f"cg{k}_{node} {net[node]} g{k}_{node} 1", f"va{k}_{node} g{k}_{node} 0 dc 0"]
                 columns.append(f"i(va{k}_{node})")
         saves.append((drive, columns))
@@ -150,8 +169,7 @@ def admittance_deck(header, netlist, speed, vin):
               "cd_inp inp_inp d_inp 1",
               "vd_inp d_inp 0 dc 0 ac 1"]
     for node in NODES:
-        net = "out_inp" if node == "out" else f"x_inp.xcore.{node}"
-        lines.append(f"cg_inp_{node} {net} 0 1")
+        lines.append(f"cg_inp_{node} {net_name(node, 'inp')} 0 1")
     saves.append(("inp", ["v(x_inp.xcore.vcn)"]))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac dec 10 1k 10meg"]
     for drive, columns in saves:
@@ -167,7 +185,7 @@ def admittances(folder):
     frequency = table[0]
     vcn = table[1] + 1j * table[2]
     for drive in DRIVES:
-        rows = DRIVES if drive == "fb" else NODES
+        rows = rows_of(drive)
         table = waveform.read_columns(Path(folder) / f"y_{drive}.dat", 1 + 2 * len(rows))
         if not np.allclose(frequency, table[0]):
             raise BlockError(f"y_{drive}.dat: its frequencies differ from the other files")
@@ -194,18 +212,6 @@ def lag_pole(frequency, values):
     return high_f / x
 
 
-def second_order(frequency, values):
-    """Natural frequency (Hz) and Q of a lag K / (1 - (f / f0)^2 + j f / (Q f0)), from HIGH against LOW."""
-    _, low = at(frequency, values, LOW)
-    high_f, high = at(frequency, values, HIGH)
-    inverse = low / high
-    squared = 1 - inverse.real
-    if not (squared > 0 and inverse.imag > 0):
-        raise BlockError(f"the lag at {high_f:g} Hz is not second order (ratio {1 / inverse:.4g})")
-    ratio = np.sqrt(squared)
-    return high_f / ratio, ratio / inverse.imag
-
-
 def stage_parameters(frequency, y, vcn, cc1, cc2, cm):
     def real(node, drive):
         return at(frequency, y[node][drive], LOW)[1].real
@@ -216,8 +222,9 @@ def stage_parameters(frequency, y, vcn, cc1, cc2, cm):
 
     p = {}
     p["gm1"] = -2 * real("f", "fb")
-    p["vcn_gain"] = at(frequency, vcn, LOW)[1].real
-    p["f_vcn"], p["q_vcn"] = second_order(frequency, vcn)
+    # vcn follows inp as the follower's current into vcn over vcn's own admittance, so the
+    # follower alone is vcn times that admittance
+    p["f_rep"] = lag_pole(frequency, vcn * y["vcn"]["vcn"])
     p["mirror"] = real("e", "fb") / real("f", "fb")
     p["f_mirror"] = lag_pole(frequency, y["e"]["fb"])
     p["gmc1"] = -real("v1", "e")
@@ -242,8 +249,21 @@ def stage_parameters(frequency, y, vcn, cc1, cc2, cm):
     p["c_2"] = cap("v2")
     p["c_out"] = cap("out") - cc1 - cc2 - cm
 
+    p["gmp"] = real("v1", "vcp")
+    p["g_p"] = real("vcp", "vcp")
+    p["c_pe"] = -cap("vcp", "e")
+    p["c_p1"] = -cap("vcp", "v1")
+    p["c_po"] = -cap("vcp", "out")
+    p["c_pm"] = -cap("vcp", "fb")
+    p["c_p"] = cap("vcp") - p["c_pe"] - p["c_p1"] - p["c_po"]
+
+    p["gmn"] = real("v1", "vcn")
+    p["g_en"] = real("e", "vcn")
+    p["c_n"] = cap("vcn")
+
     signs = {name: p[name] for name in ["gm1", "gmc1", "gmc2", "gm2", "gmf", "gml", "g_1", "g_2", "g_out",
-                                        "c_1", "c_2", "c_out", "cc1", "cc2", "cm", "c_e1", "c_f1"]}
+                                        "c_1", "c_2", "c_out", "cc1", "cc2", "cm",
+                                        "gmp", "g_p", "c_p", "c_pe", "gmn", "c_n"]}
     signs["c_e + cc1 + c_e1"] = p["c_e"] + cc1 + p["c_e1"]
     signs["c_f + cc2 + c_f1"] = p["c_f"] + cc2 + p["c_f1"]
     wrong = [f"{name} = {value:.4g}" for name, value in signs.items() if not value > 0]
@@ -264,7 +284,7 @@ def supply(header):
 
 
 def curves_deck(header, netlist, speed, vin, vdd, span=0.25, step=2.5e-3):
-    """Stage 1's current into V1 held at its operating point against inp, and the output
+    """Stage 1's current into V1 held at its operating point, and vcn, against inp, and the output
     stage's current into out held at vin against V1."""
     lines = [deck_head(f"large-signal curves at inp {vin} V", header, netlist, speed),
              f"vin ins 0 {vin}",
@@ -309,16 +329,63 @@ def curves_deck(header, netlist, speed, vin, vdd, span=0.25, step=2.5e-3):
              "alter vh_s dc = v1op",
              "alter vh_o dc = v1op",
              f"dc vp_s {vin - span:.6g} {vin + span:.6g} {step:.6g}",
-             "wrdata stage1.dat i(vh_s)",
+             "* the replica sets vcn from inp alone",
+             "wrdata stage1.dat i(vh_s) v(x_s.xcore.vcn)",
              f"dc vh_o 0.1 {vdd - 0.01:.6g} {step:.6g}",
              "wrdata output.dat i(vo_o)",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def gates_deck(header, netlist, speed, vin, vdd, span=0.25, step=2.5e-3):
+    """The cascodes' currents into e and f held at their operating point against V1, and the
+    replica's current into vcn held against vcn, in a deck of their own so that each sweep
+    solves few copies."""
+    lines = [deck_head(f"cascode and replica curves at inp {vin} V", header, netlist, speed),
+             f"vin ins 0 {vin}",
+             "* closed loop, for the operating point of e, f and vcn",
+             "rin_op ins inp_op 1k",
+             "x_op vdd 0 inp_op fb_op out_op range refbuf",
+             "rs_op out_op fb_op 0.4",
+             "* the cascodes with e, f and out held: V1 swept across their drains",
+             "rp_c ins inp_c 1k",
+             "rf_c ins fb_c 1k",
+             "x_c vdd 0 inp_c fb_c out_c range refbuf",
+             f"vo_c out_c 0 {vin}",
+             "vh_c x_c.xcore.v1 0 0.6",
+             "ve_c x_c.xcore.e 0 0.9",
+             "vf_c x_c.xcore.f 0 0.4",
+             "* the closed loop with the cascode gates vcn held and swept",
+             "rin_n ins inp_n 1k",
+             "x_n vdd 0 inp_n fb_n out_n range refbuf",
+             "rs_n out_n fb_n 0.4",
+             "vn_n x_n.xcore.vcn 0 0.7",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "op",
+             "let eop = v(x_op.xcore.e)",
+             "let fop = v(x_op.xcore.f)",
+             "let vcnop = v(x_op.xcore.vcn)",
+             "echo \"vcnop = $&vcnop\"",
+             f"let vcnlo = vcnop - {span:.6g}",
+             f"let vcnhi = vcnop + {span:.6g}",
+             "* the sweep's ends outlive the op plot as variables",
+             "set vcnlo = $&vcnlo",
+             "set vcnhi = $&vcnhi",
+             "alter ve_c dc = eop",
+             "alter vf_c dc = fop",
+             "alter vn_n dc = vcnop",
+             f"dc vh_c 0.1 {vdd - 0.01:.6g} {step:.6g}",
+             "wrdata cascode.dat i(ve_c) i(vf_c)",
+             f"dc vn_n $vcnlo $vcnhi {step:.6g}",
+             "wrdata vcn.dat i(vn_n)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def operating_point(text):
-    """V1 and fb of the closed loop and the ends of V1's swing, as echoed by the curves deck."""
-    names = ["v1op", "fbop", "v1max", "v1min"]
+    """V1 and fb of the closed loop, the ends of V1's swing and vcn, as echoed by the curves and
+    gates decks."""
+    names = ["v1op", "fbop", "v1max", "v1min", "vcnop"]
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -331,13 +398,21 @@ def operating_point(text):
 
 
 def curves(folder, text, vin):
-    """Large-signal parameters: stage 1 against fb - inp, and the output against V1."""
-    v1op, fbop, v1max, v1min = operating_point(text)
-    swept, held = waveform.read_columns(Path(folder) / "stage1.dat", 2)
+    """Large-signal parameters: stage 1 against fb - inp, the output and the cascodes against V1,
+    and the replica against vcn."""
+    v1op, fbop, v1max, v1min, vcnop = operating_point(text)
+    swept, held, vcn = waveform.read_columns(Path(folder) / "stage1.dat", 3)
     stage1_v = vin - swept[::-1]
     stage1_i = held[::-1]
     v1, pushed = waveform.read_columns(Path(folder) / "output.dat", 2)
     # i(vo_o) is the current that the buffer pushes into the holding source
+    swept, into_e, into_f = waveform.read_columns(Path(folder) / "cascode.dat", 3)
+    # i(vn_n) is the current that the replica pushes into vcn's holding source
+    held_vcn, into_vcn = waveform.read_columns(Path(folder) / "vcn.dat", 2)
+    # The holding sources take up what the cascodes change: e loses xm6's current, and f
+    # gains xm8's. Each curve is offset by the constant current of the node's other devices.
     return {"v1_op": v1op, "fb_op": fbop - vin, "v1_min": v1min, "v1_max": v1max,
-            "stage1_v": list(stage1_v), "stage1_i": list(stage1_i),
-            "output_v": list(v1), "output_i": list(pushed)}
+            "stage1_v": list(stage1_v), "stage1_i": list(stage1_i), "stage1_vcn": list(vcn[::-1]),
+            "output_v": list(v1), "output_i": list(pushed),
+            "cascode_v": list(swept), "cascode_e": list(-into_e), "cascode_f": list(into_f),
+            "vcn_op": vcnop, "vcn_v": list(held_vcn), "vcn_i": list(into_vcn)}

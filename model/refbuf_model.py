@@ -27,9 +27,7 @@ class Params:
     f_mirror: float   # mirror pole
     gmc1: float       # PMOS cascode xm6, source e
     gmc2: float       # NMOS cascode xm8, source f
-    vcn_gain: float   # the replica's gain from inp to the cascode gates at vcn
-    f_vcn: float      # natural frequency of its second-order lag
-    q_vcn: float      # and its quality factor
+    f_rep: float      # pole of the replica's follower, from inp to the diode xm7r that drives vcn
     g_e: float        # e to ground besides gmc1
     g_f: float        # f to ground besides gmc2
     gds_c1: float     # drain conductance of xm6, V1 to e
@@ -51,17 +49,31 @@ class Params:
     cc2: float        # out to f
     cm: float         # out to V1
 
-    # capacitances from V1 into e and f, through the cascodes, from the transfer admittances
+    # capacitances from V1 into e and f, through the cascodes, from the transfer admittances;
+    # with vcp held, xm6's reads a few fF either side of zero
     c_e1: float
     c_f1: float
 
-    # capacitances to ground, from the self-admittance less the capacitances above. The
-    # cascode gates are not held still at every frequency, so c_e and c_f may be below zero.
+    # capacitances to ground, from the self-admittance less the capacitances above
     c_e: float
     c_f: float
     c_1: float
     c_2: float
     c_out: float
+
+    # the PMOS cascodes' gate vcp, filtered to vss in bias_dist through 2 Mohm
+    gmp: float        # xm6 from its gate: gmp (e - vcp) leaves e and reaches V1
+    g_p: float        # vcp to ground, the filter's resistor
+    c_pe: float       # capacitance from e into vcp, xm6's gate-source
+    c_p1: float       # from V1 into vcp, xm6's gate-drain
+    c_po: float       # from out into vcp, wiring
+    c_pm: float       # from the mirror gate d into vcp, xm5's gate-drain, as a share of the pair's drive
+    c_p: float        # vcp to ground, mostly the filter's capacitor
+
+    # the NMOS cascodes' gate vcn, driven by the replica from inp
+    gmn: float        # xm8 from its gate: gmn (vcn - f) leaves V1 and reaches f
+    g_en: float       # current leaving e against vcn: b follows vcn, and the mirror copies its change
+    c_n: float        # vcn to ground, mostly xcn
 
     @classmethod
     def from_dict(cls, values, source="parameters"):
@@ -89,8 +101,15 @@ class Curves:
     v1_max: float     # and 0.1 V below
     stage1_v: np.ndarray   # fb - inp, V
     stage1_i: np.ndarray   # stage 1's current into V1 held at v1_op, A
+    stage1_vcn: np.ndarray  # vcn, which the replica sets from inp alone, along the same sweep, V
     output_v: np.ndarray   # V1, V
     output_i: np.ndarray   # the output stage's current into out held at inp, A
+    cascode_v: np.ndarray  # V1, V
+    cascode_e: np.ndarray  # xm6's current from e to V1 with e, f and out held at the operating point, A
+    cascode_f: np.ndarray  # xm8's current from V1 to f, likewise, A
+    vcn_op: float          # vcn of the closed loop, V
+    vcn_v: np.ndarray      # vcn, V
+    vcn_i: np.ndarray      # the replica's current into vcn held, with inp at the operating point, A
 
     @classmethod
     def from_dict(cls, values, source="curves"):
@@ -107,17 +126,23 @@ class Curves:
             if not np.all(np.isfinite(value)):
                 raise ModelError(f"{source}: {name} is not finite")
             table[name] = float(value) if value.ndim == 0 else value
-        for axis, current in (("stage1_v", "stage1_i"), ("output_v", "output_i")):
-            if table[axis].ndim != 1 or table[axis].shape != table[current].shape or len(table[axis]) < 3:
-                raise ModelError(f"{source}: {axis} and {current} must be lists of one length, three or more")
+        for axis, *currents in (("stage1_v", "stage1_i", "stage1_vcn"), ("output_v", "output_i"),
+                                ("cascode_v", "cascode_e", "cascode_f"), ("vcn_v", "vcn_i")):
+            for current in currents:
+                if table[axis].ndim != 1 or table[axis].shape != table[current].shape or len(table[axis]) < 3:
+                    raise ModelError(f"{source}: {axis} and {current} must be lists of one length, "
+                                     "three or more")
             if np.any(np.diff(table[axis]) <= 0):
                 raise ModelError(f"{source}: {axis} does not increase")
         if not table["stage1_v"][0] < table["fb_op"] < table["stage1_v"][-1]:
             raise ModelError(f"{source}: fb_op lies outside the stage-1 curve")
-        if not table["output_v"][0] < table["v1_op"] < table["output_v"][-1]:
-            raise ModelError(f"{source}: v1_op lies outside the output curve")
+        for axis in ("output_v", "cascode_v"):
+            if not table[axis][0] < table["v1_op"] < table[axis][-1]:
+                raise ModelError(f"{source}: v1_op lies outside {axis}")
         if not table["v1_min"] < table["v1_op"] < table["v1_max"]:
             raise ModelError(f"{source}: v1_op lies outside V1's swing")
+        if not table["vcn_v"][0] < table["vcn_op"] < table["vcn_v"][-1]:
+            raise ModelError(f"{source}: vcn_op lies outside vcn_v")
         return cls(**table)
 
 
@@ -144,17 +169,18 @@ def load_params(path):
 
 # Nodal equations
 #
-# State x = (e, f, V1, V2, out, m, w). m is the mirror output lagged by its pole and w is V1
-# lagged by the stage-2 pole, each a voltage of its own. Every row is the current leaving a
-# node, G x + C dx/dt = B vfb, with fb driven and inp at ground.
+# State x = (e, f, V1, V2, out, vcp, m, w). m is the mirror output lagged by its pole and w is
+# V1 lagged by the stage-2 pole, each a voltage of its own. Every row is the current leaving
+# a node, G x + C dx/dt = B vfb, with fb driven and inp at ground.
 
-E, F, V1, V2, OUT, M, W = range(7)
+E, F, V1, V2, OUT, P, M, W = range(8)
+SIZE = 8
 
 
 def matrices(p, cload):
-    g = np.zeros((7, 7))
-    c = np.zeros((7, 7))
-    b = np.zeros(7)
+    g = np.zeros((SIZE, SIZE))
+    c = np.zeros((SIZE, SIZE))
+    b = np.zeros(SIZE)
 
     def couple(i, j, cap):
         c[i, i] += cap
@@ -196,8 +222,21 @@ def matrices(p, cload):
     couple(OUT, V1, p.cm)
 
     # V1 reaches e and f through each cascode's own capacitances, and not back
+    c[E, E] += p.c_e1
     c[E, V1] -= p.c_e1
+    c[F, F] += p.c_f1
     c[F, V1] -= p.c_f1
+
+    # vcp: its filter, and the capacitances through which e, V1, out and the mirror gate move
+    # it. xm6 carries gmp (e - vcp) from e to V1, so a move of vcp is a current between them.
+    g[P, P] = p.g_p
+    c[P, P] = p.c_p + p.c_pe + p.c_p1 + p.c_po
+    c[P, E] = -p.c_pe
+    c[P, V1] = -p.c_p1
+    c[P, OUT] = -p.c_po
+    c[P, M] = -p.c_pm
+    g[E, P] = -p.gmp
+    g[V1, P] = p.gmp
 
     # the two lags, (1 + s / 2 pi fp) m = vfb and (1 + s / 2 pi fp) w = V1
     g[M, M] = 1.0
@@ -239,40 +278,53 @@ def margins(frequency, loop):
 #
 # The nodal equations without V2, whose pole lies far above the loop's: the stage-1 current
 # follows its measured curve against fb - inp, and the output stage's current its measured
-# curve against V1, which holds the source and sink limits. The cascode gates at vcn follow
-# inp through the replica, so a step at inp reaches V1 through xm8 ahead of the loop. b
-# follows vcn as f does, and its drain current reaches e through the mirror, so that the two
-# cancel at V1. State z = (e, f, V1, out, m, vcn, u), each a deviation from the operating
-# point, u the rate of vcn over its natural frequency, integrated by the trapezoidal rule.
+# curve against V1, which holds the source and sink limits. Each cascode's current follows
+# its measured curve against its drain-source voltage beyond the linear part that the
+# nodal equations hold already: a step drives V1 to within tens of mV of f (rising) or e
+# (falling), where the cascode leaves saturation and ties V1 to that node's capacitance,
+# xcs's and CC2's at f, CC1's at e. The cascode gates at vcn follow inp through the replica,
+# so a step at inp reaches V1 through xm8 ahead of the loop; b follows vcn, and its drain
+# current reaches e through the mirror. The replica's follower carries inp to the diode
+# xm7r with a lag of its own, and vcn follows through its measured current into c_n: the
+# diode turns off on a rising step, and vcn then rises only as fast as the string's source
+# xmrs charges xcn. Where vcn comes to rest for a given inp is the replica's measured DC
+# curve, whose gain falls towards the low end of the input range. State z = (e, f, V1, out,
+# vcp, m, vcn, u), each a deviation from the operating point, u the follower's output in
+# volts of inp, integrated by the trapezoidal rule.
 
-KEPT = [E, F, V1, OUT, M]
+KEPT = [E, F, V1, OUT, P, M]
 CLAMP = 1e-3
-LE, LF, L1, LOUT, LM, LN, LU = range(7)
+LE, LF, L1, LOUT, LP, LM, LN, LU = range(8)
+LSIZE = 8
 
 
 class LargeSignal:
     def __init__(self, p, curves, cload):
         self.p, self.curves = p, curves
         small_g, small_c, _ = matrices(p, cload)
-        g = np.zeros((7, 7))
-        c = np.zeros((7, 7))
-        g[:5, :5] = small_g[np.ix_(KEPT, KEPT)]
-        c[:5, :5] = small_c[np.ix_(KEPT, KEPT)]
+        g = np.zeros((LSIZE, LSIZE))
+        c = np.zeros((LSIZE, LSIZE))
+        kept = len(KEPT)
+        g[:kept, :kept] = small_g[np.ix_(KEPT, KEPT)]
+        c[:kept, :kept] = small_c[np.ix_(KEPT, KEPT)]
         g[LOUT, L1] = 0.0
 
         # the replica's path, and b's current through the mirror
-        g[LF, LN] = -p.gmc2
-        g[L1, LN] = p.gmc2
-        g[LE, LN] = -p.mirror * p.g_f
+        g[LF, LN] = -p.gmn
+        g[L1, LN] = p.gmn
+        g[LE, LN] = p.g_en
 
-        # vcn'' / w0^2 + vcn' / (Q w0) + vcn = k inp, as vcn' = w0 u and u' / w0 = k inp - vcn - u / Q
-        w0 = 2 * np.pi * p.f_vcn
-        c[LN, LN] = 1 / w0
-        g[LN, LU] = -1.0
-        c[LU, LU] = 1 / w0
-        g[LU, LN] = 1.0
-        g[LU, LU] = 1 / p.q_vcn
+        # u + u' / (2 pi f_rep) = inp, and c_n vcn' = the replica's current at vcn less where u
+        # brings it to rest
+        c[LU, LU] = 1 / (2 * np.pi * p.f_rep)
+        g[LU, LU] = 1.0
+        c[LN, LN] = p.c_n
         self.g, self.c = g, c
+        v, i = curves.vcn_v, curves.vcn_i
+        self.in_vcn_op = float(np.interp(curves.vcn_op, v, i))
+        if not np.interp(curves.vcn_op, v[1:-1], (i[2:] - i[:-2]) / (v[2:] - v[:-2])) < 0:
+            raise ModelError("the replica's current does not fall through vcn's operating point")
+        self.vcn_at_vin = float(np.interp(0.0, curves.stage1_v, curves.stage1_vcn))
 
         # stage 1 runs out of headroom at the ends of V1's swing
         self.swing = (curves.v1_min - curves.v1_op, curves.v1_max - curves.v1_op)
@@ -284,6 +336,14 @@ class LargeSignal:
             raise ModelError("the stage-1 curve does not rise through the operating point")
         self.i1_op = float(np.interp(curves.fb_op, v, i))
         self.iout_op = float(np.interp(curves.v1_op, curves.output_v, curves.output_i))
+
+        # the cascodes' currents and their slopes at the operating point, which the nodal
+        # equations hold as gds_c1 and gds_c2
+        self.cascodes = []
+        for current in (curves.cascode_e, curves.cascode_f):
+            v, i = curves.cascode_v, current
+            slope = float(np.interp(curves.v1_op, v[1:-1], (i[2:] - i[:-2]) / (v[2:] - v[:-2])))
+            self.cascodes.append((i, float(np.interp(curves.v1_op, v, i)), slope))
 
     def drive(self, vfb):
         """Stage-1 drive against the deviation of fb - inp, and its slope."""
@@ -306,19 +366,65 @@ class LargeSignal:
         k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
         return np.interp(x, v, i) - self.iout_op, (i[k + 1] - i[k]) / (v[k + 1] - v[k])
 
+    def beyond_linear(self, which, vds):
+        """A cascode's current beyond its linear part against the deviation of V1 less its source
+        (which 0: xm6 from e to V1, 1: xm8 from V1 to f), and its slope."""
+        v = self.curves.cascode_v
+        i, i_op, slope = self.cascodes[which]
+        x = self.curves.v1_op + vds
+        if not v[0] <= x <= v[-1]:
+            raise ModelError(f"V1 = {x:.4g} V against the cascode's source at its operating point "
+                             "leaves the cascode curve")
+        k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
+        return np.interp(x, v, i) - i_op - slope * vds, (i[k + 1] - i[k]) / (v[k + 1] - v[k]) - slope
+
+    def followed(self, u):
+        """Where vcn comes to rest, as a deviation, with inp moved by u, and its slope."""
+        v, n = self.curves.stage1_v, self.curves.stage1_vcn
+        # the stage-1 sweep runs along vin - inp
+        x = -u
+        if not v[0] <= x <= v[-1]:
+            raise ModelError(f"inp moved by {u:.4g} V leaves the replica's DC curve")
+        k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
+        return np.interp(x, v, n) - self.vcn_at_vin, -(n[k + 1] - n[k]) / (v[k + 1] - v[k])
+
+    def replica(self, vgs):
+        """The replica's current into vcn against the deviation of vcn from where the follower's
+        output would bring it to rest, and its slope."""
+        v, i = self.curves.vcn_v, self.curves.vcn_i
+        x = self.curves.vcn_op + vgs
+        if not v[0] <= x <= v[-1]:
+            raise ModelError(f"vcn = {x:.4g} V against the replica at its operating point leaves the vcn curve")
+        k = min(max(int(np.searchsorted(v, x)) - 1, 0), len(v) - 2)
+        return np.interp(x, v, i) - self.in_vcn_op, (i[k + 1] - i[k]) / (v[k + 1] - v[k])
+
     def current(self, z, inp):
-        """Current leaving each node through the conductances and the two curves, and its Jacobian."""
+        """Current leaving each node through the conductances and the curves, and its Jacobian."""
         drive, drive_slope = self.drive(z[LOUT] - inp)
         pushed, pushed_slope = self.pushed(z[L1])
+        through6, slope6 = self.beyond_linear(0, z[L1] - z[LE])
+        through8, slope8 = self.beyond_linear(1, z[L1] - z[LF])
+        target, target_slope = self.followed(z[LU])
+        replica, replica_slope = self.replica(z[LN] - target)
         f = self.g @ z
         f[LF] -= self.p.gm1 / 2 * drive
         f[LM] -= drive
         f[LOUT] -= pushed
-        f[LU] -= self.p.vcn_gain * inp
+        f[LU] -= inp
+        f[LN] -= replica
         jacobian = self.g.copy()
         jacobian[LF, LOUT] -= self.p.gm1 / 2 * drive_slope
         jacobian[LM, LOUT] -= drive_slope
         jacobian[LOUT, L1] -= pushed_slope
+        jacobian[LN, LN] -= replica_slope
+        jacobian[LN, LU] += target_slope * replica_slope
+        for node, through, slope, sign in ((LE, through6, slope6, 1), (LF, through8, slope8, -1)):
+            # xm6 carries its current out of e into V1, xm8 out of V1 into f
+            f[node] += sign * through
+            f[L1] -= sign * through
+            for column, d in ((L1, slope), (node, -slope)):
+                jacobian[node, column] += sign * d
+                jacobian[L1, column] -= sign * d
         beyond = z[L1] - min(max(z[L1], self.swing[0]), self.swing[1])
         if beyond:
             f[L1] += CLAMP * beyond
@@ -340,7 +446,10 @@ class LargeSignal:
         steps = int(round(span / dt))
         time = np.arange(steps + 1) * dt
         inp = -size + size * np.clip(time / edge, 0, 1)
-        z = self.settle_dc(inp[0], [0, 0, 0, -size, 0, -size, 0])
+        start = np.zeros(LSIZE)
+        start[LOUT] = start[LU] = -size
+        start[LN] = self.followed(-size)[0]
+        z = self.settle_dc(inp[0], start)
         out = np.empty(steps + 1)
         out[0] = z[LOUT]
         f_old, _ = self.current(z, inp[0])

@@ -68,6 +68,7 @@ def parameters(header, netlist, folder):
         frequency, y, vcn = blocks.admittances(folder)
         params = blocks.stage_parameters(frequency, y, vcn, cc1, cc2, cm)
         text = blocks.run_ngspice(blocks.curves_deck(header, netlist, SPEED, vin, vdd), folder, f"curves_{name}")
+        text += blocks.run_ngspice(blocks.gates_deck(header, netlist, SPEED, vin, vdd), folder, f"gates_{name}")
         table[name] = {"params": params, "curves": blocks.curves(folder, text, vin)}
     return table
 
