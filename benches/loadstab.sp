@@ -21,30 +21,33 @@ cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
 iload1 load1 0 {(1 - sink)*rated_source - sink*rated_sink}
 
-* loop broken at fb as in stab
+* loop gain by a series voltage source between the line and fb, which is a gate, so the
+* loop keeps its own operating point. A break through an inductor, as in stab, left ngspice's
+* operating point to its transient fallback here: during source stepping the output stage
+* is held below the supply supervisor's threshold, and the rated current had no path.
 rin2 ins inp2 1k
 xopen vdd 0 inp2 fb2 out2 range refbuf
 rwire2 out2 load2 0.2
 cl2 load2 0 {cload}
 iload2 load2 0 {(1 - sink)*rated_source - sink*rated_sink}
-lbreak load2 fb2 1g
-cinj fb2 inj 1
-vinj inj 0 dc 0 ac 1
+vinj fb2 load2 dc 0 ac 1
 
 * The error is read after a transient from the operating point, so that an operating
-* point that failed and fell back to a transient one still ends settled.
+* point that failed and fell back to a transient one still ends settled. That fallback runs
+* for 80 us, so that the buffer has started and settled before the AC analysis takes it.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(load1) v(inp1) v(out2) v(fb2)
+optran 1 1 1 100n 80u 0
+save v(load1) v(inp1) v(load2) v(fb2)
 tran 0.5u 60u
 meas tran line avg v(load1) from=50u to=60u
 meas tran input avg v(inp1) from=50u to=60u
 let err = 1000*(line - input)
 echo "err_mv = $&err"
 ac dec 40 10 10g
-let loop = -v(out2)/v(fb2)
+let loop = -v(load2)/v(fb2)
 wrdata loop.dat loop
 .endc
 .end

@@ -17,7 +17,9 @@ rsense load fb 0.2
 * 50 steps a ramp at most: 20 ns on the 1 us ramp moves the start-up peak by 0.2 mV and the
 * time by 0.01 us against 5 ns (ff_hot, extracted core), at a quarter of the run time
 .csparam tmax={min(tramp/50, 1u)}
-.options method=gear reltol=1e-4
+* Backward Euler: the second-order method stopped with a timestep too small where a 1 ms ramp
+* crosses the supply supervisor's threshold (2 runs in 20 of the schematic)
+.options method=gear maxord=1 reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

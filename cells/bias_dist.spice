@@ -115,14 +115,39 @@ xkp   vcp   clo   ke  vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 xke   ke    ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * supply supervisor
-* vok falls once vdd is below about vbn plus the sense device's Vsg, 0.78 to 0.93 V over the
-* corners (DC sweep of the schematic), near the buffer's own limit of 0.81 to 0.92 V, where
-* the line moves by 1 mV. xsu then pulls starved up, which clears ready and holds both output
-* devices.
-* 0.5u/2u sense against a 0.3u/20u sink of 0.03 iref
-xsv   vok   vbn   vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vok falls once vdd is below about vbn plus the sense device's Vsg, 0.84 to 1.02 V over the
+* corners (DC sweep of the schematic), above the buffer's own limit of 0.81 to 0.92 V, where
+* the line has moved by 1 mV. vlow then clears ready through two stacked devices, so that it
+* lets go at a higher vlow than the arming inverter below switches at, and the two never act
+* together. The hold acts only once armed.
+* 0.3u/3u sense against a 0.3u/20u sink of 0.03 iref
+xsv   vok   vbn   vdd vdd sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsk   vok   vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsu   starved vok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvlp  vlow  vok   vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvln  vlow  vok   vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrdl ready vlow  nl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrdk nl1   vlow  nl2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrdm nl2   armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* supervisor arming
+* A slow power-up crosses the supervisor's threshold with the buffer already running, and a
+* hold there restarts it from a discharged line (+40 mV at ss_hot with a 1 ms ramp). The
+* latch arms the supervisor once ready and vhigh are both high, and starved clears it while
+* the master current is missing. It is skewed to come up cleared: the devices that pull
+* armed low and armedb high are the strong ones, with 25 fF holding each node to its side.
+* vhigh's 0.3u/2u against 1u/0.13u switches with vlow near the NMOS threshold
+xvhp  vhigh vlow  vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvhn  vhigh vlow  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1   armedb ready na  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2   na    vhigh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xar   armed starved vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcar  armed vss   cap_cmim w=4u l=4u
+xcab  armedb vdd  cap_cmim w=4u l=4u
+xaip  armed armedb vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xain  armed armedb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xakp  armedb armed vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xakn  armedb armed vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * After a collapse of the supply the master current is back within 0.2 us, before the
 * supervisor's own bias, so neither sees the event. 0.1 pF from vdd kicks starved high while
 * the supply returns, which clears ready from wherever the collapse left it.
@@ -133,7 +158,8 @@ xck   starved vdd cap_cmim w=8u l=8u
 * released V1 it falls slowly, so amp_core lets V2's sources in after V1.
 * 0.3u/0.5u, the hold device's length, so it lets go with V1
 xq1   hold2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/20u sink of 0.03 iref into 0.3 pF
+* 0.3u/20u sink of 0.03 iref into 0.12 pF. With 0.3 pF the line overshot by up to 23 mV after a
+* restart from a discharged line, until the output NMOS came in (ff_hot, fast, 200 pF).
 xq2   hold2 vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcq   hold2 vss   cap_cmim w=14u l=14u
+xcq   hold2 vss   cap_cmim w=9u l=9u
 .ends
