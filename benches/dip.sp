@@ -41,9 +41,6 @@ rwire out load 0.2
 cl load 0 {cload}
 rsense load fb 0.2
 
-* The buffer has run since power-up, so the supervisor's arming latch in bias_dist is set.
-* An operating point knows no history and may pick either state of the latch.
-.ic v(xbuf.xdist.armed)={vdd} v(xbuf.xdist.armedb)=0
 
 .csparam tstop={tstop}
 .options method=gear reltol=1e-4

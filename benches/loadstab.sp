@@ -21,10 +21,8 @@ cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
 iload1 load1 0 {(1 - sink)*rated_source - sink*rated_sink}
 
-* loop gain by a series voltage source between the line and fb, which is a gate, so the
-* loop keeps its own operating point. A break through an inductor, as in stab, left ngspice's
-* operating point to its transient fallback here: during source stepping the output stage
-* is held below the supply supervisor's threshold, and the rated current had no path.
+* loop gain by a series voltage source between the line and fb, which is a gate, so the loop
+* stays closed at DC even where ngspice falls back to a transient for the operating point
 rin2 ins inp2 1k
 xopen vdd 0 inp2 fb2 out2 range refbuf
 rwire2 out2 load2 0.2

@@ -18,7 +18,7 @@ rsense load fb 0.2
 * time by 0.01 us against 5 ns (ff_hot, extracted core), at a quarter of the run time
 .csparam tmax={min(tramp/50, 1u)}
 * Backward Euler: the second-order method stopped with a timestep too small where a 1 ms ramp
-* crosses the supply supervisor's threshold (2 runs in 20 of the schematic)
+* crosses the supply supervisor's threshold (1 to 3 runs in 40 of the schematic)
 .options method=gear maxord=1 reltol=1e-4
 .control
 set wr_singlescale

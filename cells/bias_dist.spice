@@ -118,8 +118,8 @@ xke   ke    ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * vok falls once vdd is below about vbn plus the sense device's Vsg, 0.84 to 1.02 V over the
 * corners (DC sweep of the schematic), above the buffer's own limit of 0.81 to 0.92 V, where
 * the line has moved by 1 mV. vlow then clears ready through two stacked devices, so that it
-* lets go at a higher vlow than the arming inverter below switches at, and the two never act
-* together. The hold acts only once armed.
+* lets go at a higher vlow than the arming below switches at, and the two never act together.
+* The hold acts only once armed.
 * 0.3u/3u sense against a 0.3u/20u sink of 0.03 iref
 xsv   vok   vbn   vdd vdd sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsk   vok   vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -131,22 +131,22 @@ xmrdm nl2   armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 
 * supervisor arming
 * A slow power-up crosses the supervisor's threshold with the buffer already running, and a
-* hold there restarts it from a discharged line (+40 mV at ss_hot with a 1 ms ramp). The
-* latch arms the supervisor once ready and vhigh are both high, and starved clears it while
-* the master current is missing. It is skewed to come up cleared: the devices that pull
-* armed low and armedb high are the strong ones, with 25 fF holding each node to its side.
-* vhigh's 0.3u/2u against 1u/0.13u switches with vlow near the NMOS threshold
+* hold there restarts it from a discharged line (+40 mV at ss_hot with a 1 ms ramp). armed
+* is set once the output NMOS has been released (hold2 low) and the supply is above the
+* threshold, and cleared while the master current is missing. Between the two it holds its
+* charge, which carries it through a dip. A latch in its place had two operating points
+* and left ngspice's at its transient fallback in the loop-gain benches.
+* vhigh's 0.3u/2u against 1u/0.13u switches with vlow near the NMOS threshold, below where
+* the two stacked devices above let go of ready, and vset follows it
 xvhp  vhigh vlow  vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvhn  vhigh vlow  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1   armedb ready na  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2   na    vhigh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xar   armed starved vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcar  armed vss   cap_cmim w=4u l=4u
-xcab  armedb vdd  cap_cmim w=4u l=4u
-xaip  armed armedb vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xain  armed armedb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xakp  armedb armed vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xakn  armedb armed vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvsp  vset  vhigh vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvsn  vset  vhigh vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1   as    hold2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2   armed vset  as  vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/4u clears armed within tens of nanoseconds and leaks little, so 0.1 pF holds it
+xar   armed starved vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcar  armed vss   cap_cmim w=8u l=8u
 
 * After a collapse of the supply the master current is back within 0.2 us, before the
 * supervisor's own bias, so neither sees the event. 0.1 pF from vdd kicks starved high while
