@@ -9,8 +9,8 @@ gmC1/CC1 = gmC2/CC2, so that the non-dominant poles stay put over a fivefold cha
 load. A beta-multiplier reference with a start-up circuit feeds a bias distribution whose
 static ``range`` pin selects fast or low-power speed. A bias-ready hold keeps the output
 stage off until the bias runs, and the supply's path into the line is cancelled where it
-enters. The amplifier core with its compensation capacitors is drawn (146.8 x 115.1 um,
-16 900 um2) and every figure below comes
+enters. The amplifier core with its compensation capacitors is drawn (146.8 x 115.7 um,
+16 985 um2) and every figure below comes
 from that core extracted with its capacitance, with the two bias blocks as schematics,
 unless the row says model.
 
@@ -110,7 +110,7 @@ and bias_dist as schematics.
      - extracted
    * - Phase margin, both speeds, 200 pF to 1 nF
      - at least 45 deg
-     - 66.0 deg
+     - 65.7 deg
      - ff_hot, fast, 1 nF
      - extracted
    * - Gain margin, both speeds, 200 pF to 1 nF
@@ -130,17 +130,17 @@ and bias_dist as schematics.
      - extracted
    * - Supply current, fast, reference included
      - at most 500 uA
-     - 118.8 uA
+     - 119.8 uA
      - tt
      - extracted
    * - Supply current, low power, reference included
      - at most 140 uA
-     - 68.2 uA
+     - 69.2 uA
      - tt
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
      - at most 50 us
-     - 12.4 us
+     - 13.3 us
      - ss_cold, low power, 1 us
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
@@ -150,18 +150,18 @@ and bias_dist as schematics.
      - extracted
    * - Offset before trim, 30 mismatch samples, fast, 1 nF
      - within 10 mV
-     - -4.68 mV (sigma 2.08 mV)
+     - -6.01 mV (sigma 2.11 mV)
      - ss_hot
      - extracted
    * - Model gain-bandwidth against the transistors
      - at most 15 %
-     - 1.09 %
+     - 0.74 %
      - ff_hot
      - model against extracted
    * - Model settling time against the transistors
      - at most 15 %
-     - 11.4 %
-     - ss_hot
+     - 4.1 %
+     - tt
      - model against extracted
 
 Rows of our own
@@ -182,7 +182,7 @@ These rows gate CI like the specification's and come from the same run.
      - ss_cold
    * - Offset before trim, 30 samples, low power
      - within 10 mV
-     - -3.75 mV (sigma 1.69 mV)
+     - -4.90 mV (sigma 1.75 mV)
      - ss_hot
    * - Loop gain at 10 Hz
      - at least 75 dB
@@ -194,11 +194,11 @@ These rows gate CI like the specification's and come from the same run.
      - ff_hot, low power, 1 nF
    * - Excursion of out on a range change
      - within 5 mV
-     - -3.83 mV
+     - -4.19 mV
      - ff_hot, 1 nF
    * - Recovery to 0.6 mV after a range change
      - at most 20 us
-     - 14.7 us
+     - 14.6 us
      - ss_hot, 200 pF
    * - DC source current for a 1 mV move, fast / low power
      - at least 160 / 100 uA
@@ -238,27 +238,47 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power, 1 nF
    * - Least supply rejection, 100 kHz to 100 MHz, 1 nF
      - at least 18 dB
-     - 19.5 dB at 1.9 MHz
+     - 19.3 dB at 1.9 MHz
      - ff_hot, fast
    * - Least supply rejection, 100 kHz to 100 MHz, 200 pF
      - at least 10 dB
-     - 10.2 dB at 4.2 MHz
+     - 10.1 dB at 4.2 MHz
      - ss_cold, low power
    * - Line's move on a 20 mV supply step, 100 ns edges, 1 ohm source
      - within 3 mV
-     - 2.74 mV (1.50 mV at 1 nF)
+     - 2.75 mV (1.63 mV at 1 nF)
      - ss_cold, low power, 200 pF
    * - Recovery to 0.6 mV after the supply step
      - at most 3 us
      - 2.47 us (0.47 us in fast speed)
      - ss_hot, low power
+   * - Peak above the line's level on a dip to 0 V or 0.7 V
+     - at most 20 mV
+     - 17.1 mV
+     - ff_hot, fast, 1 nF, 1 us at 0 V
+   * - Peak above the line's level on a dip to 1.0 V
+     - at most 20 mV
+     - 57.4 mV (not met)
+     - ff_hot, low power, 200 pF
+   * - Peak above the line's level on a step from 1.32 to 1.08 V
+     - at most 20 mV
+     - 5.0 mV
+     - ss_cold, fast, 200 pF
+   * - Peak above the line's level on a step from 1.08 to 1.32 V
+     - at most 20 mV
+     - 39.1 mV (not met)
+     - ss_cold, low power, 200 pF, 100 ns edge
+   * - Back within 1 mV after the last supply edge, every dip and step
+     - at most 20 us
+     - 12.3 us
+     - ss_cold, low power, 200 pF, 20 us at 0 V
    * - Peak of out above inp at power-up, 1 nF
      - at most 20 mV
-     - 12.6 mV
-     - ff_hot, fast, 1 us ramp
+     - 8.85 mV
+     - ff_cold, low power, 1 us ramp
    * - Peak of out above inp at power-up, 200 pF
      - at most 20 mV
-     - 2.56 mV
+     - 1.98 mV
      - ff_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
@@ -270,7 +290,7 @@ These rows gate CI like the specification's and come from the same run.
      - ff_cold, fast / ss_cold, fast
    * - Recovery to 0.6 mV after the kicks
      - at most 0.7 us
-     - 0.683 us
+     - 0.682 us
      - ss_hot, low power, 1 nF
    * - LU.b, largest distance from an N+ area to a tie, drawn core
      - at most 20 um
@@ -311,18 +331,35 @@ Supply and power-up
 -------------------
 
 - Supply rejection: at least 57 dB at 1 kHz and 22.9 dB at 100 kHz; from 100 kHz to
-  100 MHz at least 19.5 dB at 1 nF and 10.2 dB at 200 pF (low power, ss_cold, 4.2 MHz).
+  100 MHz at least 19.3 dB at 1 nF and 10.1 dB at 200 pF (low power, ss_cold, 4.2 MHz).
   A supply ripple stays within 0.6 mV on the line up to 5.7 mV at 1 nF or 1.9 mV at
   200 pF at any frequency in that range.
 - A 20 mV supply step with 100 ns edges, through 1 ohm of source impedance, moves the line
-  by at most 1.50 mV at 1 nF and 2.74 mV at 200 pF, and the line is back within 0.6 mV
+  by at most 1.63 mV at 1 nF and 2.75 mV at 200 pF, and the line is back within 0.6 mV
   within 0.47 us in fast speed and 2.47 us at low power.
 - Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
-  The output stays off until the bias runs, and out rises no more than 12.6 mV above inp
-  (1 nF) and 2.56 mV (200 pF). Out is ready within 12.4 us after the ramp. During a 1 us
+  The output stays off until the bias runs, and out rises no more than 8.85 mV above inp
+  (1 nF) and 1.98 mV (200 pF). Out is ready within 13.3 us after the ramp. During a 1 us
   ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
   decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
   once the buffer runs.
+
+Supply dips and steps were shown with the input present, the supply moved through 1 ohm
+(``dip`` bench, every corner, both speeds, 200 pF and 1 nF):
+
+- When the supply falls below 0.84 to 1.02 V (over the corners) after the buffer has run,
+  both output devices are held off and the line is left to its decoupling capacitor. After
+  a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us, the line rises at most 17.1 mV
+  above its level before the dip and is back within 1 mV within 12.4 us of the supply's
+  return. A dip to 0.7 V lowers the line by up to 109 mV (ss_hot, low power, 200 pF), and a
+  dip to 0 V drains it into the dead supply, so it restarts from up to 513 mV below.
+- A supply step from 1.32 to 1.08 V moves the line by at most 5.0 mV above and 72 mV below
+  its level, back within 1 mV within 5.1 us.
+- A supply that rises fast is not held: 1.08 to 1.32 V in 100 ns lifts the line by up to
+  39.1 mV (ss_cold, low power, 200 pF), and the return from a dip to 1.0 V at 1.32 V by up
+  to 57.4 mV (ff_hot, low power, 200 pF), both over the 20 mV that we aim for. With 1 us
+  edges the rise stays within 17.0 mV. The line is back within 1 mV within 8.3 us.
+- The supervisor, the vcp clamp and the holds draw about 1 uA in all (tt).
 
 The supply current above applies with ``range`` static. On a change of ``range`` the three
 fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over the
@@ -345,30 +382,29 @@ bench, same run). Fast speed, 1 nF; the gain-bandwidth is the lower of inp 0.55 
      - Rising step, model / transistors (us)
      - Falling step, model / transistors (us)
    * - tt
-     - 0.793 / 0.788
-     - 1.000 / 0.941
-     - 1.556 / 1.797
+     - 0.791 / 0.788
+     - 0.974 / 0.936
+     - 1.792 / 1.810
    * - ss_cold
-     - 0.662 / 0.659
-     - 1.522 / 1.601
-     - 2.054 / 2.352
+     - 0.661 / 0.658
+     - 1.628 / 1.598
+     - 2.250 / 2.360
    * - ss_hot
-     - 0.605 / 0.602
-     - 1.512 / 1.360
-     - 1.988 / 1.823
+     - 0.604 / 0.601
+     - 1.396 / 1.349
+     - 1.614 / 1.903
    * - ff_cold
-     - 1.059 / 1.051
-     - 0.826 / 0.904
-     - 1.434 / 1.533
+     - 1.054 / 1.050
+     - 0.894 / 0.909
+     - 1.540 / 1.535
    * - ff_hot
-     - 0.928 / 0.918
-     - 1.054 / 1.096
-     - 1.264 / 1.436
+     - 0.922 / 0.915
+     - 1.090 / 1.107
+     - 1.488 / 1.474
 
-The rising step is the row's figure (within 11.4 %); the falling step, which is printed
-only, agrees within 13.4 %. Both steps ring once past the 0.1 % band near their settling
-time, so a small change of damping moves the settling time by a whole ring; the model
-reads its capacitances at 1 MHz (design notes, A steadier line).
+The rising step is the row's figure (within 4.1 %); the falling step, which is printed
+only, agrees within 4.7 % except at ss_hot (15.2 %), where the transistors' settling time
+is set by a late bump that just crosses the 0.1 % band (design notes, The Python model).
 
 Long records
 ------------
@@ -414,7 +450,7 @@ of steps from 1 mV to 100 mV at 1 nF.
 The phase margin misses 45 degrees above 3.2 to 5.0 nF at every corner, outside the
 specified load range, and stays above 36 degrees up to 5 nF. The model reads the
 least phase margin of 200 pF to 1 nF 1.6 degrees above the transistors (67.6 against
-66.0 degrees at ff_hot).
+65.7 degrees at ff_hot).
 
 .. list-table:: Settling to 0.1 % against step size, 1 nF, rising / falling (model, us)
    :header-rows: 1
@@ -499,5 +535,9 @@ Open items
   1.3 mV and every loop margin holds there.
 - The kit's DRC deck checks LU.b more weakly than the rule; the project's own
   ``layout/lub.py`` measures it as a row (8.78 um against 20 um).
+
+- The line's peak on a fast rising supply (1.08 to 1.32 V in 100 ns, 39.1 mV) and on the
+  return from a dip to 1.0 V (57.4 mV) exceed the 20 mV of the own rows; both are the
+  supply rejection at 1 to 5 MHz.
 
 The offset is untrimmed, and the bias blocks and the top cell are not drawn yet.

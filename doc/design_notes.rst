@@ -369,11 +369,136 @@ bound the peak at 1 nF and 200 pF (at most 20 mV, both speeds, 1 us and 1 ms ram
 corner).
 
 
+Supply dips and supply steps
+----------------------------
+
+The bias-ready hold of the previous section acted only from a cold start. A review of the
+steadier line (design review, E1 and E2, P1 and P3) found four ways in which a supply event
+drove the line: a 1 us collapse to 0 V left ``ready`` at 0.39 V, so the hold let go before
+the cascode gates were back (+112 mV at ss_cold); a dip to 0.7 V was never seen, and the
+filtered vcp cut the PMOS cascodes off (+100 mV during the dip at tt); a step from 1.32 to
+1.08 V did the same inside the operating range (+481 mV at ss_cold); and V1 held at vdd
+left the output NMOS sinking at the full current of V2's sources, so the line fell while
+the PMOS was held. On the circuit as it was, the ``dip`` bench (below) gave peaks of up to +481 mV (extracted core, scratch runs at every corner).
+
+The changes, all in bias_dist except the hold on V2:
+
+- **vcp follows a falling supply.** A comparator (xkt, xk1 to xk5) watches vcp against the
+  unfiltered vcpd and, once vcp stands about 40 mV above it, pulls vcp down through xkp with
+  a few microamps. Small supply changes never reach its threshold, so the filter keeps its
+  supply rejection. It acts only while ``ready`` is high, because on the return from a
+  collapse its mirror comes up before its tail and pulled vcp to vss. The comparator pulls
+  only down: a second comparator that lifted vcp with a rising supply reopened the path
+  through CC1 that the filter closes, and a 1.08 to 1.32 V step then moved the line by
+  +80 mV at tt (dip bench, schematic).
+- **A supply supervisor.** vok compares vdd with vbn plus the Vsg of a 0.3u/3u PMOS. It
+  falls below 0.84 to 1.02 V of supply over the corners (DC sweep, schematic), just above
+  the 0.81 to 0.92 V at which the buffer's own error reaches 1 mV. Below it, vlow clears
+  ``ready``, which holds V1 at vdd and, through ``hold2``, V2 at vss. The line is then left
+  to its decoupling capacitor.
+- **The supervisor is armed only once the buffer has run.** Without the arming, a 1 ms
+  power-up ramp crossed the threshold with the buffer already running, and the hold
+  restarted it from a discharged line: +40.7 mV at ss_hot (startup bench, extracted core).
+  ``armed`` is pulled up once ``hold2`` is low and the supply is above the threshold, is
+  cleared while the master current is missing, and otherwise keeps its charge on 0.1 pF,
+  which carries it through a dip. The hold clears ``ready`` through two stacked devices on
+  vlow, which let go at a higher vlow than the one at which the arming switches, so the
+  two never act together.
+- **A collapse clears ready.** After a collapse the master current returns within 0.2 us,
+  before either detector sees anything. 0.1 pF from vdd to ``starved`` kicks it high while
+  the supply comes back, which clears ``ready`` from wherever the collapse left it.
+  ``ready`` then rises again from vss, charged by a copy of vb2 in the same ratio to its
+  capacitor as the vcn string has to xcn, so it arrives with the cascode gate.
+- **The output NMOS is held and released after V1.** xh2 in amp_core pulls V2 to vss while
+  ``hold2`` is high. bias_dist holds ``hold2`` at vdd while ``ready`` is low, and lets it
+  fall through 0.12 pF once V1 is released, so V2 comes up about a microsecond after V1.
+
+The new devices draw about 1 uA at tt (idd rows 119.8 against 118.8 uA in fast speed and 69.2 against 68.2 uA at low power, the previous CI run), more than the few hundred nanoamps aimed at. Most of it is once the buffer runs, most of it the comparator's tail
+(0.15 iref) and its mirror, then the supervisor's sense (0.03 iref). The sinks of ``hold2``
+and the inverters draw nothing once settled. A faster comparator needs its tail current: with
+0.1 iref it came too late on a fall to 0.7 V at ff_cold (+30 mV at 200 pF). bias_dist gains
+about 180 um2 of cap_cmim and about 70 um2 of gate (schematic, not drawn); amp_core gains
+xh2 and one track, 85 um2.
+
+The ``dip`` bench settles the buffer with the input present and then moves the supply pin
+through 1 ohm: dips to 0 V for 1 and 20 us, to 0.7 V for 5 us and to 1.0 V for 5 us with
+100 ns edges, to 0.7 V for 1 us with 1 us edges, and steps from 1.32 to 1.08 V and back,
+with 100 ns and 1 us edges, each in a run of its own. ``benches/dip.py`` prints the peak of
+the line above its level before the first edge, the largest move below it, and the time
+after the last edge until it stays within 1 mV of its final level. Figures from ``signoff run signoff/refbuf.toml`` of this version (extracted core, bias
+blocks as schematics, every corner, both speeds, 200 pF and 1 nF):
+
+.. list-table:: Dip bench, worst over every corner, both speeds, 200 pF and 1 nF
+   :header-rows: 1
+
+   * - Case
+     - Peak above
+     - Largest move below
+     - Back within 1 mV after the last edge
+   * - 0 V for 1 us, 100 ns edges
+     - 17.1 mV (ff_hot, fast, 1 nF)
+     - -421 mV
+     - 11.9 us (ss_cold, low power, 200 pF)
+   * - 0 V for 20 us, 100 ns edges
+     - 14.8 mV (ff_hot, fast, 1 nF)
+     - -513 mV
+     - 12.3 us (ss_cold, low power, 200 pF)
+   * - 0.7 V for 5 us, 100 ns edges
+     - 11.2 mV (ff_cold, fast, 1 nF)
+     - -109 mV (ss_hot, low power, 200 pF)
+     - 12.2 us (ss_cold, low power, 1 nF)
+   * - 0.7 V for 1 us, 1 us edges
+     - 10.1 mV (ff_cold, fast, 1 nF)
+     - -107 mV (ss_hot, low power, 200 pF)
+     - 11.7 us (ss_cold, low power, 1 nF)
+   * - 1.0 V for 5 us, 100 ns edges
+     - 57.4 mV (ff_hot, low power, 200 pF)
+     - -105 mV (ss_hot, low power, 200 pF)
+     - 8.3 us (ss_hot, low power, 1 nF)
+   * - 1.32 to 1.08 V, 100 ns edge
+     - 5.0 mV (ss_cold, fast, 200 pF)
+     - -72 mV (ss_hot, fast, 200 pF)
+     - 3.4 us (ss_hot, low power, 200 pF)
+   * - 1.08 to 1.32 V, 100 ns edge
+     - 39.1 mV (ss_cold, low power, 200 pF)
+     - -4.5 mV
+     - 8.3 us (ss_cold, low power, 200 pF)
+   * - 1.32 to 1.08 V, 1 us edge
+     - 0.1 mV
+     - -30 mV (ss_hot, low power, 1 nF)
+     - 5.1 us (ss_hot, low power, 200 pF)
+   * - 1.08 to 1.32 V, 1 us edge
+     - 17.0 mV (ff_hot, low power, 1 nF)
+     - -0.1 mV
+     - 7.9 us (ss_cold, low power, 200 pF)
+
+
+A collapse to 0 V drains the line into the dead supply through the output PMOS, so the
+move below is lost charge that the restart returns, and no row bounds it. During a dip to
+0.7 V the line sags by up to 109 mV (ss_hot, low power, 200 pF): the supervisor trips only
+once vdd has fallen below 0.84 to 1.02 V, and until then the stage drifts with the falling supply
+and the clamped vcp. The move below is printed and bounded by no row.
+
+A supply that rises by 0.24 V in 100 ns, or returns from 1.0 V to 1.32 V, still moves the
+line by up to 39.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 57.4 mV (the return
+from 1.0 V, ff_hot, low power, 200 pF). That is the buffer's supply rejection at 1 to 5 MHz, at most
+10.2 dB at 200 pF in low-power speed, and it is linear: the peak scales with the step. Three
+further attempts were made on it. A second comparator that lifted vcp with a rising supply
+gave +80 mV (above). A larger kick capacitor on ``starved`` (up to 0.6 pF), to hold the
+output stage on a fast rise, did not trip the hold, since the master copy holds
+``starved`` down (52.3 mV at ff_hot, 200 pF, low power, for the 1.0 V dip). And 0.8 to
+1.2 pF from vdd to e beside xcs cut the step's peak to 10.4 to 18.1 mV, but over-cancelled
+the supply path at lower frequencies: the worst supply rejection fell from 12.4 to 10.9 dB
+at 200 pF and from 23.5 to 17.3 dB at 1 nF (ss_cold, low power, schematic), below the rows
+of 10 and 18 dB on the extracted core. The rows ``step_peak_rise`` and ``dip_peak_1v``
+stand in ``signoff/pending`` with their figures. A rising step with 1 us edges stays within
+17.0 mV.
+
 Layout
 ------
 
 ``layout/amp_core.py`` draws the core from the kit's PCells (PNG in
-``doc/amp_core_layout.png``, 146.8 x 116.3 um, 17 100 um2). The pair is split into two units a side in an
+``doc/amp_core_layout.png``, 146.8 x 115.7 um, 16 985 um2). The pair is split into two units a side in an
 ABBA row with dummies, the follower xm1r beside it. The mirror is 32 two-finger units in an
 alternating row with a dummy at each end, the PMOS cascodes ABAB BABA, the NMOS cascodes
 ABBA. CC1 and CC2 form a 3 x 5 array of equal units with two dummies whose plates are both
@@ -383,9 +508,10 @@ follower loop, the vcn bypass and out-to-V1) sit right of the NMOS rows. The sup
 cancellation xcs, the low-power damping xcd and its resistor xrd sit left of the CC array
 on the array's channel, so that their v1 and vdd tracks stay short; the damping switch
 xmsd and the power-up hold xmh end the first PMOS row, whose channel carries ``nk``,
-``range_slow``, ``ready`` and ``hold2``. The output NMOS hold xs2 sits in the same row just
-left of xm13 and xm14, and its drain meets their sources on the ``s2`` track, which lies
-next to ``vdd`` so that the three straps stay short.
+``range_slow`` and ``ready``. The output NMOS hold xh2 sits beside the diode xm12 in the
+second NMOS row, whose channel gained the ``hold2`` track. The channel's ``vss`` track moved
+one place towards the row, so that the follower-loop capacitor xcx, which spans the two NMOS
+channels, still reaches both of its tracks.
 
 The kit's deck finds no error (its density and antenna rules are not run by signoff) and
 LVS matches (``signoff run signoff/amp_core.toml``). LU.b is also measured by
@@ -471,11 +597,12 @@ unity-gain frequency and the margins by the stab bench's own code (``loopgain.ma
 
 The parameters come from block runs at the corner that signoff sets (``model/blocks.py``,
 run by the ``model`` bench through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``). One AC run
-holds six copies of the buffer, with the extracted core and the loop closed at DC by an
-inductor. In each copy one named net (fb, e, f, V1, V2 or out) is driven through 1 F, and
-the other model nets are held at AC ground through 1 F and a 0 V ammeter. The currents are
+holds one copy of the buffer for each driven net, with the extracted core and the loop
+closed at DC by an inductor. In each copy one named net (fb, e, f, V1, V2, out, vcp or vcn)
+is driven through 1 F, and the other model nets are held at AC ground through 1 F and a 0 V
+ammeter. The currents are
 the columns of the nodal admittance matrix. Conductances and transconductances are read
-at 1 kHz, capacitances at 100 kHz and the two lags from the phase at 2 MHz. CC1, CC2 and the
+at 1 kHz, capacitances at 1 MHz and the two lags from the phase at 2 MHz. CC1, CC2 and the
 out-to-V1 capacitor are the netlist's cap_cmim units and wire capacitors between those nets,
 each unit valued by an AC run of the kit's cap_cmim at the corner. A second run gives the
 large-signal curves: stage 1's current into V1 held at its operating point against
@@ -490,7 +617,16 @@ stage sources 3.4 mA at tt with V1 at 0.1 V but sinks only 190 to 198 uA, so the
 0.1 V step slews at 0.19 V/us and then overshoots by about 43 mV while V1 returns from its
 top (settle bench at tt).
 
-.. list-table:: Model against the transistors, fast speed, 1 nF (model bench of the CI run, extracted core)
+The cascode gates are nodes of their own. vcp reaches the filter's capacitor through 2 Mohm,
+so it is not an AC ground: the admittance runs hold or drive it like the other nets, and the
+model carries its filter, the gate capacitances of xm5 and xm6 into it, and xm6's
+transconductance from its gate. vcn has a column of its own (xm8's gate transconductance, and
+the current that reaches e through b and the mirror) and, for settling, the replica's lag, its
+measured current curve and its DC curve against inp. Each cascode's current also follows a
+measured curve against V1, because on a rising step V1 comes within about 50 mV of f and xm8
+leaves saturation.
+
+.. list-table:: Model against the transistors, fast speed, 1 nF (model bench of signoff run signoff/refbuf.toml, this version, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -498,37 +634,39 @@ top (settle bench at tt).
      - Rising step, model / transistors (us)
      - Falling step, model / transistors (us)
    * - tt
-     - 0.932 / 0.931
-     - 0.866 / 0.912
-     - 1.404 / 1.476
+     - 0.791 / 0.788
+     - 0.974 / 0.936
+     - 1.792 / 1.810
    * - ss_cold
-     - 0.716 / 0.715
-     - 1.034 / 1.047
-     - 2.072 / 2.090
+     - 0.661 / 0.658
+     - 1.628 / 1.598
+     - 2.250 / 2.360
    * - ss_hot
-     - 0.653 / 0.651
-     - 1.054 / 1.048
-     - 1.652 / 1.642
+     - 0.604 / 0.601
+     - 1.396 / 1.349
+     - 1.614 / 1.903
    * - ff_cold
-     - 1.354 / 1.355
-     - 0.686 / 0.677
-     - 1.148 / 1.320
+     - 1.054 / 1.050
+     - 0.894 / 0.909
+     - 1.540 / 1.535
    * - ff_hot
-     - 1.130 / 1.124
-     - 0.878 / 0.874
-     - 1.108 / 1.285
+     - 0.922 / 0.915
+     - 1.090 / 1.107
+     - 1.488 / 1.474
 
 The locked rows compare the gain-bandwidth (worse of inp 0.55 and 0.65 V) and the rising
-step. The falling step is printed as ``ts_fall_err_pct`` and judged by no row. It differs
-most, the model being faster by 13.8 % at ff_hot and 13.0 % at ff_cold. The model takes
-stage 1 from its DC curve, so V1's return from the top of its swing after the slew follows
-that curve, and any slower recovery inside stage 1 is not in it. The cause was not
-isolated further.
+step: at most 0.74 % and 4.1 %. The falling step is printed as ``ts_fall_err_pct`` and
+judged by no row. It agrees within 4.7 % except at ss_hot (15.2 %), where the transistors'
+settling time is set by a late bump that just crosses the 0.1 % band (0.109 mV against
+0.100 mV in a scratch run) while the model's bump stays inside it. The model's V1 also
+overshoots the top of its swing there (333 against 310 mV); the mirror output xm4 leaving
+saturation, which the model does not have, is the likely cause and was not confirmed.
 
-Each parameter is an effective value at the operating point. The ground capacitance at e
-reads about -0.3 pF, because vcp is not held at AC ground: e moves the gate of xm6 through
-its Cgs, and gm6 times the vcp node's resistance turns that into a current that lags like a
-negative capacitance. The model takes it as it is, and the total at e stays positive.
+Each parameter is an effective value at the operating point. Before vcp was a node of the
+model, the ground capacitance at e read about -0.3 pF at 1 MHz and -7.7 pF at 1 kHz: e moved
+the gate of xm6 through its Cgs, and gm6 times the vcp node's resistance turned that into a
+current that lagged like a negative capacitance. With vcp held in the admittance runs, every
+entry is flat from 1 kHz to 2 MHz.
 
 The fault ``master_diode`` draws the master diode xmt at twice the tail's width, so that
 every copy of vtail carries half the master current. At ss_hot it takes the transistors'
@@ -620,4 +758,33 @@ Design failures met in this version
   the array, in the extracted netlists).
 - Without a hold the output PMOS drove the line to 0.9 to 1.0 V during a 1 us supply ramp
   (Power-up). Fixed by the bias-ready hold.
+- The vcp filter, xcs and the larger xcn left the model 11.4 % off on the rising step at
+  ss_hot (1.508 against 1.354 us). An entry-by-entry comparison with the admittance matrix
+  showed vcp acting as a node of its own (at 1 kHz e read -7.7 pF and the out-to-e entry
+  0.56 pF above CC1), and transients of the extracted core showed xm8 leaving saturation,
+  the replica driving f through xm8's source-side rather than its gate transconductance
+  (136 against 114 uS) and vcn slewing at 0.22 V/us (scratch runs, not committed). Fixed by
+  the nodes, columns and curves above.
+- A switch in the sources of V2 (xm13, xm14) held the output NMOS, but its drop cost the
+  sink current (84 uA against the row's 100 uA, ss_cold) and the headroom above V1 (xm6
+  27 mV short at ff_hot). The hold is now a pull-down on V2 (xh2).
+- The vcp clamp pulled vcp to vss on the return from a collapse, because its mirror came up
+  before its tail, and the line overshot by 42 mV (tt, fast, 1 nF). The clamp now acts only
+  while ``ready`` is high.
+- A comparator tail of 0.1 iref came too late on a fall to 0.7 V at ff_cold (+30 mV at
+  200 pF), and one of 0.075 iref on a 100 ns step at ss_cold (+27 mV). It is 0.15 iref.
+- An unarmed supervisor held the buffer through a slow power-up and restarted it from a
+  discharged line (startup peak 40.7 mV at ss_hot, 1 ms ramp). Arming fixed it. A latch
+  for the arming first came up set at ff_hot, and then, with two operating points, left
+  the loop-gain benches' operating point to ngspice's transient fallback. The arming is now
+  a charge-held node, and the operating point is taken by gmin stepping (``noopiter``).
+- The loadstab bench broke its loop with 1 GH, and where the operating point fell back to a
+  transient the loop could not settle. It now injects its test signal in series with fb
+  and runs the fallback for 80 us.
+- The start-up bench's 1 ms ramp stopped ngspice with a timestep too small where the supply
+  crosses the supervisor's threshold (1 to 3 runs in 40 of the schematic, in several
+  versions of the supervisor). It now uses backward Euler.
+- With 0.3 pF on ``hold2`` the line overshot by 23 mV after a restart from a discharged
+  line (ff_hot, fast, 200 pF), because the output NMOS came in too late to pull it back.
+  0.12 pF leaves 14.6 mV.
 

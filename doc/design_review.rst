@@ -7,7 +7,8 @@ verification (V1 and V2). A review of the first circuit, by reading its netlists
 and runs and by short runs on copies of the schematic, added C1 to C12, and the work on
 the model, the range change and the load added C13 and C14. A review of the finished
 circuit, read as a converter team would read it, added D1 to D6, and a review of the plan
-beyond the specification added B1. Each entry gives the case
+beyond the specification added B1. A review of the steadier line added E1 to E4, and a
+review of the plan for supply dips added P1 and P3. Each entry gives the case
 that fails, how serious it is, what the design or the benches do about it and which run
 shows it. Figures come from
 the CI run recorded in the README (extracted core, schematic bias blocks), unless another
@@ -296,4 +297,57 @@ run is named.
      - Rows ``hcfc_ratio``, ``pm``, ``gm``, ``overshoot``, ``ring``, ``psrr_worst_*``,
        ``supply_step_*``, every corner.
      - fixed
-
+   * - E1
+     - The hold did not re-arm after a short loss of supply: after 1 us at 0 V, ``ready``
+       sat at 0.39 V and the master current was back within 0.2 us, so the hold let go
+       before the cascode gates were back (+112 mV, ss_cold, fast, 1 nF).
+     - serious
+     - 0.1 pF from vdd kicks ``starved`` high while the supply returns, which clears
+       ``ready``; ``ready`` then rises from vss at the cascode gate's own rate. Both output
+       devices are held (xh2 on V2).
+     - ``dip_peak`` (dips 1 and 2, at most 20 mV) and ``dip_recover`` (at most 20 us),
+       both speeds, 200 pF and 1 nF, every corner; ``tests/test_dip.py``.
+     - fixed
+   * - E2
+     - A dip to 0.7 V was never seen: the master current kept running, the filtered vcp cut
+       the PMOS cascodes off and the output PMOS drove the line towards the supply (+100 mV
+       during the dip, tt, fast, 1 nF).
+     - serious
+     - A supply supervisor clears ``ready`` below 0.84 to 1.02 V of supply, once armed, and
+       a comparator pulls vcp down to within about 40 mV of vcpd on a falling supply.
+     - ``dip_peak`` (dips 3 and 5), ``dip_recover``, every corner; ``psrr_worst_*`` and
+       ``supply_step_*`` still met.
+     - fixed
+   * - E3
+     - amp_core's area had grown to 16 900 um2 against an aim of 12 000 um2, and the range
+       switch's filter in bias_dist is not drawn.
+     - moderate
+     - Not in this step. The core gains xh2 and one track (16 985 um2); the bias blocks are
+       drawn in a later step.
+     - Area in ``signoff run signoff/amp_core.toml``.
+     - open, for the step that draws the bias blocks
+   * - E4
+     - The model's settling agreement fell to 11.4 % at ss_hot once the supply
+       cancellation, the vcp filter and the damping were in.
+     - moderate
+     - The model holds vcp and vcn as nodes of their own, with the cascodes' and the
+       replica's large-signal curves (design notes, The Python model).
+     - ``model_settle`` and ``model_gbw`` at every corner.
+     - fixed
+   * - P1
+     - A step from 1.32 to 1.08 V inside the operating range left vcp 0.24 V high behind its
+       filter, the PMOS cascodes stopped and the line rose +481 mV (ss_cold).
+     - serious
+     - The vcp clamp (E2). The step back up, and the return from a dip to 1.0 V, still move
+       the line by up to 36 and 57 mV: that is the buffer's supply rejection at 1 to 5 MHz,
+       and three attempts on it are recorded in the design notes.
+     - ``step_peak_fall`` (met); ``step_peak_rise`` and ``dip_peak_1v`` stand in
+       ``signoff/pending`` with their figures.
+     - fixed for the falling step, open for the rising one
+   * - P3
+     - Releasing both output holds together let the output NMOS sink while the PMOS was
+       still held (167 mV lost at tt, low power, 200 pF, in an emulation).
+     - serious
+     - ``hold2`` holds V2 at vss until about a microsecond after V1 is released.
+     - ``dip_below_mv`` printed by the dip bench; ``dip_peak`` and ``dip_recover``.
+     - fixed
