@@ -141,9 +141,10 @@ everything that failed is on the pending list.
 (the model bench once at each corner and the 180 dip runs among them) in 924 s. The slowest
 single runs, timed from the first to the last file that each wrote, were the model bench at
 ss_cold (203 s) and at the other corners (113 s to 156 s), then the `settle`, `burst` and
-`kick` decks (about 35 s each). The dip runs took at most 7 s each. With the model's tests
-(73 s for all of `tests/`) and `signoff run signoff/amp_core.toml` (about 10 s), the whole
-CI run (`.ci/run` on a clean clone with an empty HOME) took CI_TIME.
+`kick` decks (about 35 s each). The dip runs took at most 7 s each. The whole CI run
+(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25) took 961 s: the 390
+tests of `tests/` 39 s, `signoff run signoff/amp_core.toml` about 10 s and `signoff run
+signoff/refbuf.toml` 903 s for the rows and 7 s for the faults, with the figures above.
 
 ## Layout of the project
 
