@@ -81,7 +81,7 @@ xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
 * ready holds the output stage off in amp_core while the master current is missing or the
 * supply is low (supervisor below), and then rises slowly from vss. Its charge-up copies the
 * cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready 80 fF from a 0.15u/8u
-* one, so ready arrives with vcn even where vb2 is still settling.
+* one, 1.25 times vcn's rate, so ready arrives about with vcn even where vb2 is still settling.
 * 0.15u/60u pull-up, 50 to 175 nA over the corners
 xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 6.7u/2u, one finger of the master diode, so half the master current overpowers the pull-up
@@ -101,7 +101,7 @@ xcrd  ready   vss     cap_cmim w=6u l=6u
 * changes still see the filter. It acts only while ready is high: on the return from a dip
 * its mirror comes up before its tail and would pull vcp to vss.
 * 0.3u/4u tail of 0.15 iref. With 0.1 iref the clamp came too late on the fall to 0.7 V at
-* ff_cold (+30 mV against +9 mV at 200 pF, fast speed).
+* ff_cold (+30 mV against +9 mV at 200 pF, fast speed, dip bench on the schematic).
 xkt   kt    vbn   vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 1u/2u against 3u/2u, so the vcp side takes a quarter of the tail when vcp equals vcpd
 xk1   kd    vcp   kt  vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -143,6 +143,7 @@ xvhp  vhigh vlow  vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1
 xvhn  vhigh vlow  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvsp  vset  vhigh vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvsn  vset  vhigh vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.5u switches, small against 0.1 pF, so armed charges within a microsecond
 xs1   as    hold2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2   armed vset  as  vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3u/4u clears armed within tens of nanoseconds and leaks little, so 0.1 pF holds it

@@ -350,7 +350,7 @@ Supply dips and steps were shown with the input present, the supply moved throug
 - When the supply falls below 0.84 to 1.02 V (over the corners) after the buffer has run,
   both output devices are held off and the line is left to its decoupling capacitor. After
   a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us, the line rises at most 17.1 mV
-  above its level before the dip and is back within 1 mV within 12.4 us of the supply's
+  above its level before the dip and is back within 1 mV within 12.3 us of the supply's
   return. A dip to 0.7 V lowers the line by up to 109 mV (ss_hot, low power, 200 pF), and a
   dip to 0 V drains it into the dead supply, so it restarts from up to 513 mV below.
 - A supply step from 1.32 to 1.08 V moves the line by at most 5.0 mV above and 72 mV below

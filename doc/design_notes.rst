@@ -408,7 +408,8 @@ The changes, all in bias_dist except the hold on V2:
   before either detector sees anything. 0.1 pF from vdd to ``starved`` kicks it high while
   the supply comes back, which clears ``ready`` from wherever the collapse left it.
   ``ready`` then rises again from vss, charged by a copy of vb2 in the same ratio to its
-  capacitor as the vcn string has to xcn, so it arrives with the cascode gate.
+  capacitor as the vcn string has to xcn (1.25 times vcn's rate, from the sizes), so it
+  arrives about with the cascode gate.
 - **The output NMOS is held and released after V1.** xh2 in amp_core pulls V2 to vss while
   ``hold2`` is high. bias_dist holds ``hold2`` at vdd while ``ready`` is low, and lets it
   fall through 0.12 pF once V1 is released, so V2 comes up about a microsecond after V1.
@@ -416,7 +417,8 @@ The changes, all in bias_dist except the hold on V2:
 The new devices draw about 1 uA at tt (idd rows 119.8 against 118.8 uA in fast speed and 69.2 against 68.2 uA at low power, the previous CI run), more than the few hundred nanoamps aimed at. Most of it is once the buffer runs, most of it the comparator's tail
 (0.15 iref) and its mirror, then the supervisor's sense (0.03 iref). The sinks of ``hold2``
 and the inverters draw nothing once settled. A faster comparator needs its tail current: with
-0.1 iref it came too late on a fall to 0.7 V at ff_cold (+30 mV at 200 pF). bias_dist gains
+0.1 iref it came too late on a fall to 0.7 V at ff_cold (+30 mV at 200 pF, dip bench,
+schematic). bias_dist gains
 about 180 um2 of cap_cmim and about 70 um2 of gate (schematic, not drawn); amp_core gains
 xh2 and one track, 85 um2.
 
@@ -481,12 +483,13 @@ and the clamped vcp. The move below is printed and bounded by no row.
 
 A supply that rises by 0.24 V in 100 ns, or returns from 1.0 V to 1.32 V, still moves the
 line by up to 39.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 57.4 mV (the return
-from 1.0 V, ff_hot, low power, 200 pF). That is the buffer's supply rejection at 1 to 5 MHz, at most
-10.2 dB at 200 pF in low-power speed, and it is linear: the peak scales with the step. Three
+from 1.0 V, ff_hot, low power, 200 pF). That is the buffer's supply rejection at 1 to 5 MHz, as low as
+10.1 dB at 200 pF in low-power speed, and it is linear: the peak scales with the step. Three
 further attempts were made on it. A second comparator that lifted vcp with a rising supply
 gave +80 mV (above). A larger kick capacitor on ``starved`` (up to 0.6 pF), to hold the
 output stage on a fast rise, did not trip the hold, since the master copy holds
-``starved`` down (52.3 mV at ff_hot, 200 pF, low power, for the 1.0 V dip). And 0.8 to
+``starved`` down (52.3 mV at ff_hot, 200 pF, low power, for the 1.0 V dip, dip bench,
+schematic). And 0.8 to
 1.2 pF from vdd to e beside xcs cut the step's peak to 10.4 to 18.1 mV, but over-cancelled
 the supply path at lower frequencies: the worst supply rejection fell from 12.4 to 10.9 dB
 at 200 pF and from 23.5 to 17.3 dB at 1 nF (ss_cold, low power, schematic), below the rows
@@ -659,7 +662,7 @@ step: at most 0.74 % and 4.1 %. The falling step is printed as ``ts_fall_err_pct
 judged by no row. It agrees within 4.7 % except at ss_hot (15.2 %), where the transistors'
 settling time is set by a late bump that just crosses the 0.1 % band (0.109 mV against
 0.100 mV in a scratch run) while the model's bump stays inside it. The model's V1 also
-overshoots the top of its swing there (333 against 310 mV); the mirror output xm4 leaving
+overshoots the top of its swing there (333 against 310 mV, scratch run); the mirror output xm4 leaving
 saturation, which the model does not have, is the likely cause and was not confirmed.
 
 Each parameter is an effective value at the operating point. Before vcp was a node of the
@@ -767,14 +770,17 @@ Design failures met in this version
   the nodes, columns and curves above.
 - A switch in the sources of V2 (xm13, xm14) held the output NMOS, but its drop cost the
   sink current (84 uA against the row's 100 uA, ss_cold) and the headroom above V1 (xm6
-  27 mV short at ff_hot). The hold is now a pull-down on V2 (xh2).
+  27 mV short at ff_hot), in a signoff run of that version (extracted core). The hold is now a pull-down on V2 (xh2).
 - The vcp clamp pulled vcp to vss on the return from a collapse, because its mirror came up
-  before its tail, and the line overshot by 42 mV (tt, fast, 1 nF). The clamp now acts only
+  before its tail, and the line overshot by 42 mV (tt, fast, 1 nF, dip bench, schematic).
+  The clamp now acts only
   while ``ready`` is high.
 - A comparator tail of 0.1 iref came too late on a fall to 0.7 V at ff_cold (+30 mV at
-  200 pF), and one of 0.075 iref on a 100 ns step at ss_cold (+27 mV). It is 0.15 iref.
+  200 pF), and one of 0.075 iref on a 100 ns step at ss_cold (+27 mV), both on the dip
+  bench with the schematic. It is 0.15 iref.
 - An unarmed supervisor held the buffer through a slow power-up and restarted it from a
-  discharged line (startup peak 40.7 mV at ss_hot, 1 ms ramp). Arming fixed it. A latch
+  discharged line (startup peak 40.7 mV at ss_hot, 1 ms ramp, signoff run of that version,
+  extracted core). Arming fixed it. A latch
   for the arming first came up set at ff_hot, and then, with two operating points, left
   the loop-gain benches' operating point to ngspice's transient fallback. The arming is now
   a charge-held node, and the operating point is taken by gmin stepping (``noopiter``).
@@ -785,6 +791,6 @@ Design failures met in this version
   crosses the supervisor's threshold (1 to 3 runs in 40 of the schematic, in several
   versions of the supervisor). It now uses backward Euler.
 - With 0.3 pF on ``hold2`` the line overshot by 23 mV after a restart from a discharged
-  line (ff_hot, fast, 200 pF), because the output NMOS came in too late to pull it back.
-  0.12 pF leaves 14.6 mV.
+  line (ff_hot, fast, 200 pF, dip bench, schematic), because the output NMOS came in too late to pull it back.
+  0.12 pF left 14.6 mV on the schematic (17.1 mV in the signoff run, extracted core).
 

@@ -107,7 +107,7 @@ For a chip team: the line tolerates a supply ripple of up to 5.7 mV (1 nF) or 1.
 2.75 mV on a 20 mV supply step with 100 ns edges. Power-up was shown with 1 us and 1 ms
 supply ramps from 0 V with the input present: out rises no more than 8.85 mV above inp.
 After a dip of the supply to 0 V or 0.7 V the line rises no more than 17.1 mV above its
-level and is back within 1 mV within 12.4 us; a fast rising supply is the exception above.
+level and is back within 1 mV within 12.3 us; a fast rising supply is the exception above.
 The noise serves a 10-bit converter with a 1.2 V differential full scale (datasheet, Noise
 budget).
 
