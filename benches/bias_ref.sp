@@ -2,7 +2,7 @@ refbuf bias_ref: start from the zero-current state, running current and start-up
 
 vdd vdd 0 {vdd}
 vsink sink 0 {vdd-0.6}
-xref vdd 0 sink bias_ref
+xref vdd 0 sink 0 bias_ref
 
 * both gates start where the reference carries no current
 .ic v(xref.pgate)={vdd} v(xref.ngate)=0 v(xref.source)=0

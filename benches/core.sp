@@ -28,7 +28,7 @@ icopy ycp 0 5u
 xmcc vcp vcp ycp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn vcp vtail 0 0 sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u
 
-xcore vdd 0 inp out out vtail vbleed vbp vcp vb2 vdd vdd 0 amp_core
+xcore vdd 0 inp out out vtail vbleed vbp vcp vb2 vdd vdd 0 0 vdd amp_core
 cl out 0 1n
 
 .options method=gear reltol=1e-4

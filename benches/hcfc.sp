@@ -10,7 +10,7 @@ vin ins 0 {vin}
 * The replica that sets vcn follows inp, so the signal enters at fb, with out at AC ground.
 * V1 is held at AC ground too: its swing would reach f through the cascode's drain conductance.
 rina ins inpa 1k
-xa vdd 0 inpa fba outa range refbuf
+xa vdd 0 inpa fba outa range 0 refbuf
 cgnda outa 0 1
 lfba outa fba 1g
 cinja fba inja 1
@@ -19,7 +19,7 @@ cv1a xa.xcore.v1 0 1
 
 * signal at out through CC1 and CC2, inp and fb at AC ground; the inductor closes the loop at DC
 rinb ins inpb 1k
-xb vdd 0 inpb fbb outb range refbuf
+xb vdd 0 inpb fbb outb range 0 refbuf
 lfbb outb fbb 1g
 cgndb fbb 0 1
 cdrvb drvb outb 1

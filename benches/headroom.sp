@@ -5,7 +5,7 @@ refbuf headroom: stage-1 drain-source and saturation voltages at both speeds and
 vdd vdd 0 {vdd}
 vrs range 0 {speed*vdd}
 vin inp 0 {vin}
-xbuf vdd 0 inp out out range refbuf
+xbuf vdd 0 inp out out range 0 refbuf
 cl out 0 1n
 
 * Each stage-1 device has a replica of its size whose terminals copy the core's nets, so the

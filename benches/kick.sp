@@ -9,7 +9,7 @@ vin ins 0 {vin}
 
 * kicked by a short current pulse at 1 us
 rin1 ins inp1 1k
-xkick vdd 0 inp1 fb1 out1 range refbuf
+xkick vdd 0 inp1 fb1 out1 range 0 refbuf
 rwire1 out1 load1 0.2
 cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
@@ -18,7 +18,7 @@ ikick 0 load1 pulse(0 20u 1u 1n 1n 50n 1)
 * 2 uA sink from 1 us to 23 us, an eighth of the output stage's least idle current
 * (15.6 uA at ss_cold in low-power speed), so the response stays linear
 rin2 ins inp2 1k
-xstep vdd 0 inp2 fb2 out2 range refbuf
+xstep vdd 0 inp2 fb2 out2 range 0 refbuf
 rwire2 out2 load2 0.2
 cl2 load2 0 {cload}
 rsense2 load2 fb2 0.2

@@ -16,7 +16,7 @@ bramp ramp 0 v=min(max((time - 20u)/20u, 0), 1)*exp(ln(400)*(time - 2.02m)/2m)
 
 * buffer sourcing
 rin1 ins inp1 1k
-xsource vdd 0 inp1 fb1 out1 range refbuf
+xsource vdd 0 inp1 fb1 out1 range 0 refbuf
 rwire1 out1 load1 0.2
 cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
@@ -26,7 +26,7 @@ bsource meter1 0 i={isource}*v(ramp)*0.5*(1 + tanh((v(load1) - {vin} + 0.1)/0.01
 
 * buffer sinking
 rin2 ins inp2 1k
-xsink vdd 0 inp2 fb2 out2 range refbuf
+xsink vdd 0 inp2 fb2 out2 range 0 refbuf
 rwire2 out2 load2 0.2
 cl2 load2 0 {cload}
 rsense2 load2 fb2 0.2

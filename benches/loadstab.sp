@@ -15,7 +15,7 @@ vin ins 0 {vin}
 
 * closed loop, for the DC error
 rin1 ins inp1 1k
-xclosed vdd 0 inp1 fb1 out1 range refbuf
+xclosed vdd 0 inp1 fb1 out1 range 0 refbuf
 rwire1 out1 load1 0.2
 cl1 load1 0 {cload}
 rsense1 load1 fb1 0.2
@@ -24,7 +24,7 @@ iload1 load1 0 {(1 - sink)*rated_source - sink*rated_sink}
 * loop gain by a series voltage source between the line and fb, which is a gate, so the loop
 * stays closed at DC even where ngspice falls back to a transient for the operating point
 rin2 ins inp2 1k
-xopen vdd 0 inp2 fb2 out2 range refbuf
+xopen vdd 0 inp2 fb2 out2 range 0 refbuf
 rwire2 out2 load2 0.2
 cl2 load2 0 {cload}
 iload2 load2 0 {(1 - sink)*rated_source - sink*rated_sink}

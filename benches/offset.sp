@@ -8,7 +8,7 @@ rrg rgs range 10k
 vin ins 0 pwl(0 0.55 60u 0.55 60.01u 0.65)
 rin ins inp 1k
 
-xbuf vdd 0 inp fb out range refbuf
+xbuf vdd 0 inp fb out range 0 refbuf
 rwire out load 0.2
 cl load 0 {cload}
 rsense load fb 0.2

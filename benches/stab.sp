@@ -9,7 +9,7 @@ vin ins 0 {vin}
 
 * loop broken at fb: the inductor closes it at DC, the capacitor injects the test signal
 rin1 ins inp1 1k
-xopen vdd 0 inp1 fb1 out1 range refbuf
+xopen vdd 0 inp1 fb1 out1 range 0 refbuf
 rwire1 out1 load1 0.2
 cl1 load1 0 {cload}
 lbreak load1 fb1 1g

@@ -1,5 +1,5 @@
 * refbuf bias distribution: master current of one or four units, switched by range
-.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2
+.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2 assist pdb pd
 
 * reference input
 * 2u/2u diode for iref, also the gate of the constant PMOS sources in amp_core
@@ -74,25 +74,30 @@ xmcn  vcpd   vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps
 * of every supply step to the line. A MOS capacitor leaked 55 nA through the resistor at
 * 85 C, so the capacitor is a cap_cmim.
 * 2 Mohm of rhigh in twelve 50 um stripes and 0.75 pF, 1.5 us
-xrcf  vcpd   vcp   vss rhigh w=0.5u l=50u b=11
+xrcf  vcpd   vcpf  vss rhigh w=0.5u l=50u b=11
 xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
+* 0.3u/0.5u transmission gate, tens of kohm against the 2 Mohm, opens in power-down
+xcfn  vcpf   pdb   vcp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcfp  vcpf   pd    vcp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias ready
-* ready holds the output stage off in amp_core while the master current is missing or the
-* supply is low (supervisor below), and then rises slowly from vss. Its charge-up copies the
-* cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready 80 fF from a 0.15u/8u
-* one, 1.25 times vcn's rate, so ready arrives about with vcn even where vb2 is still settling.
+* ready holds the output stage off in amp_core while the master current is missing, the
+* supply is low (supervisor below) or pd is high, and then rises slowly from vss. Its
+* charge-up copies the cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready
+* about 0.3 pF from a 0.47u/8u one, so ready arrives after vcn even where vb2 is still
+* settling. A 0.15u/8u copy into 80 fF ran 2.5 times slower at ss_cold than at tt (its narrow
+* width), which held a wake at low power 11 us. amp_core speeds ready up while vcn is held.
 * 0.15u/60u pull-up, 50 to 175 nA over the corners
 xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 6.7u/2u, one finger of the master diode, so half the master current overpowers the pull-up
 xmrds starved vtail   vss vss sg13_lv_nmos w=6.7u l=2u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
 * 0.3u/0.13u clears ready while the master current is absent
 xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.15u/8u copies about 1 % of the master current from vb2, so ready crosses half the supply
-* 2.1 to 7.1 us after the start of a 1 us supply ramp (schematic, ff_cold to ss_cold)
-xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 55 fF, about 80 fF on ready with the hold device's gate and the wire
-xcrd  ready   vss     cap_cmim w=6u l=6u
+* 0.47u/8u, the width of vcn's source, a quarter of its current
+xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.47u l=8u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
+* 0.29 pF; 0.21 pF let a 1 us collapse of the supply restart the buffer before vcn was back
+* (+19.1 mV at ss_hot, dip bench on the schematic)
+xcrd  ready   vss     cap_cmim w=14u l=14u
 
 * vcp clamp
 * A fast fall of vdd leaves the filtered vcp behind, which cuts the PMOS cascodes off and
@@ -164,4 +169,31 @@ xq1   hold2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps
 * restart from a discharged line, until the output NMOS came in (ff_hot, fast, 200 pF).
 xq2   hold2 vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcq   hold2 vss   cap_cmim w=9u l=9u
+
+* wake assist window
+* assist follows hold2 four times slower, so amp_core's wake assist acts from the release of
+* V1 until about 3 us after it (tt). It is high through power-down and every hold.
+* 0.3u/0.5u pull-up and 0.3u/20u sink of 0.03 iref as for hold2, 0.49 pF
+xq3p  assist ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xq3n  assist vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc3   assist vss   cap_cmim w=18u l=18u
+
+* power-down
+* Every bias root is pulled to the rail that turns its copies off, and ready is cleared at
+* once, so that both output devices are held before the bias collapses. vcp keeps its charge
+* behind the filter's gate: pulled to vss it came back through the 1.5 us filter, ran the
+* PMOS cascodes as switches, and put CC1 on V1, and the wake took 7.8 us at tt. Its node
+* leaks only through junctions, the NMOS ones toward vss, the safe side.
+* 0.5u/0.13u and 0.3u/0.13u, the range inverter's sizes
+xpdp  pdb    pd     vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdn  pdb    pd     vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.5u each, strong enough against the few microamps of a running branch and short of
+* the length where their own leakage would matter
+xpdi  iref   pdb    vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdb  vb2    pdb    vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdt  vtail  pd     vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdv  vbn    pd     vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdl  vbleed pd     vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdr  ready  pd     vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpda  armed  pd     vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends
