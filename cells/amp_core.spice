@@ -146,10 +146,4 @@ xzp  z    vss   vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0
 * balance and sent the line up by 120 mV (ss_cold, fast, 200 pF).
 xpv  vss  z     v1  vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* ready boost
-* With vcn held through power-down, ready needs not copy vcn's charge-up from vss. 2u/2u from
-* vb2 charges ready through 1u/0.5u up to a threshold below vcn, which halves the ramp at a
-* wake and does nothing at power-up until vcn has risen. Both are off once ready is high.
-xrba rbs  vb2   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrbb rbs  vcn   ready vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends

@@ -84,9 +84,9 @@ xcfp  vcpf   pd    vcp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p p
 * ready holds the output stage off in amp_core while the master current is missing, the
 * supply is low (supervisor below) or pd is high, and then rises slowly from vss. Its
 * charge-up copies the cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready
-* about 0.3 pF from a 0.47u/8u one, so ready arrives after vcn even where vb2 is still
+* about 0.24 pF from a 0.47u/8u one, so ready arrives after vcn even where vb2 is still
 * settling. A 0.15u/8u copy into 80 fF ran 2.5 times slower at ss_cold than at tt (its narrow
-* width), which held a wake at low power 11 us. amp_core speeds ready up while vcn is held.
+* width), which held a wake at low power for 11 us.
 * 0.15u/60u pull-up, 50 to 175 nA over the corners
 xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 6.7u/2u, one finger of the master diode, so half the master current overpowers the pull-up
@@ -95,9 +95,9 @@ xmrds starved vtail   vss vss sg13_lv_nmos w=6.7u l=2u ng=1 as=2.28p ad=2.28p ps
 xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.47u/8u, the width of vcn's source, a quarter of its current
 xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.47u l=8u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
-* 0.29 pF; 0.21 pF let a 1 us collapse of the supply restart the buffer before vcn was back
-* (+19.1 mV at ss_hot, dip bench on the schematic)
-xcrd  ready   vss     cap_cmim w=14u l=14u
+* 0.21 pF, about 0.24 pF with the gates on ready; 0.25 pF held the wake from a held line at
+* ss_cold, low power, to 10.3 us (power_down bench on the schematic)
+xcrd  ready   vss     cap_cmim w=12u l=12u
 
 * vcp clamp
 * A fast fall of vdd leaves the filtered vcp behind, which cuts the PMOS cascodes off and
