@@ -53,15 +53,20 @@ class Row:
     shared: bool = False
 
 
+# xcx spans from the x track of n1 to the vss track of n2 with 0.2 um to spare, so n1 takes
+# new tracks only inside x and n2 only inside vss. The devices on V1 in p1 sit together after
+# xm9, so that its v1 track stops there instead of running to the row's end.
 ROWS = {
-    "n1": Row("n1", +1, [PAIR, ["xm0r"], ["xm7r"]],
-              ["t", "b", "f", "inp", "fb", "vss", "x", "tr", "vcn", "nr"]),
-    "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12", "xh2"], ["xmon"]],
-              ["b", "vss", "f", "t", "vtail", "vbleed", "vcn", "d", "v1", "n9", "v2", "out", "hold2"]),
-    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xm13", "xm14"], ["xmrp"], ["xmrf", "xmrs"],
-                         ["xmsd"], ["xmh"]],
+    "n1": Row("n1", +1, [PAIR, ["xm0r"], ["xm7r", "xvh"]],
+              ["t", "b", "f", "inp", "fb", "vss", "nh", "pdb", "x", "tr", "vcn", "nr"]),
+    "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12", "xh2"], ["xmon"],
+                         ["xnc", "xen1", "xen2"], ["xrbb"]],
+              ["b", "assist", "ready", "rbs", "za", "zb", "z", "vss", "f", "t", "vtail", "vbleed", "vcn", "d",
+               "v1", "n9", "v2", "out", "hold2"]),
+    "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xmh", "xcl", "xpv"], ["xs13", "xm13", "xm14"],
+                         ["xmrp"], ["xmrf", "xmrs", "xrba"], ["xmsd"], ["xzp"]],
               ["vdd", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr",
-               "nk", "range_slow", "ready"]),
+               "nk", "range_slow", "ready", "s13", "assist", "rbs", "z", "vss"]),
     "p2": Row("p2", -1, [MIRROR], ["vdd", "c", "e", "d"], shared=True),
 }
 
@@ -75,15 +80,16 @@ CAP_TRACKS = ["e", "f", "out", "nr", "tr", "v1", "vdd", "nd", "nk"]
 
 # Left of the array, on the same channel, so that the v1 and vdd tracks stay short: the
 # low-power damping and the supply cancellation. Drawn right of the array, their v1 track
-# crossed the core and put 78 fF of wiring on V1 (62 fF here). A capacitor's two tracks lie
-# two pitches apart, so that the vias onto its plates keep their space.
+# crossed the core and put 78 fF of wiring on V1 (62 fF here, before the wake assist). A
+# capacitor's two tracks lie two pitches apart, so that the vias onto its plates keep their space.
 SIDE_CAPACITORS = ["xcd", "xcs"]
 
 # xrr and xrd in four stripes
 RESISTOR_BENDS = 3
 
 # Vertical M4 trunks that join a net's tracks in several channels
-TRUNKS = ["e", "f", "out", "nr", "tr", "vss", "x", "vdd", "t", "b", "vcn", "d", "v1", "n9", "v2", "c", "nk"]
+TRUNKS = ["e", "f", "out", "nr", "tr", "vss", "x", "vdd", "t", "b", "vcn", "d", "v1", "n9", "v2", "c", "nk",
+          "z", "ready", "assist", "rbs"]
 TRUNK_PITCH = 0.8
 
 
@@ -254,7 +260,7 @@ class Drawing:
         return part.x + box.left * self.layout.dbu, part.x + box.right * self.layout.dbu
 
     def row(self, row, anchor, x0):
-        """Draws a row whose Activ edges nearest its channel lie at anchor; returns the row's right end."""
+        """Draws a row whose fingers end at anchor on its channel's side; returns the row's right end."""
         side = row.channel
         tracks = {net: anchor + side * (1.0 + index * TRACK_PITCH) for index, net in enumerate(row.tracks)}
         self.channels[row.name] = tracks
@@ -263,7 +269,10 @@ class Drawing:
             parts = [self.unit(token) for token in group]
             for index, part in enumerate(parts):
                 part.x = x
-                part.y = anchor - part.width if side > 0 else anchor
+                # Align the gate's end with the gate bar, not the Activ's edge: xzp's finger is
+                # narrower than its contact pads, which reach past it toward the bar.
+                gate = self.region(part.cell, GATPOLY).bbox().transformed(db.CplxTrans(self.layout.dbu))
+                part.y = anchor + 0.18 - gate.top if side > 0 else anchor - 0.18 - gate.bottom
                 self.place(part.cell, part.x, part.y)
                 left, right = self.activ(part)
                 if row.shared and index + 1 < len(parts):
@@ -278,15 +287,19 @@ class Drawing:
 
     def terminals(self, row, parts, anchor, tracks):
         side = row.channel
-        seen = {}
+        seen, short = {}, set()
         for part in parts:
+            height = self.region(part.cell, METAL1).bbox().height() * self.layout.dbu
             for index, x in enumerate(self.strips(part)):
                 net = part.nets[2] if index % 2 == 0 else part.nets[0]
                 if seen.setdefault(round(x, 3), net) != net:
                     sys.exit(f"amp_core: a shared strip at x={x:.3f} joins {seen[round(x, 3)]} and {net}")
+                if height < 0.5:
+                    short.add(round(x, 3))
         for x, net in seen.items():
             y = anchor - side * 0.105
-            self.via("Metal1", "Metal2", x, y)
+            # Widen the via's Metal1 on a strip over a contact pad (xzp), which alone falls under Metal1's minimum area
+            self.via("Metal1", "Metal2", x, y, landing=METAL1 if x in short else None)
             self.strap(row.name, net, x, y, tracks)
 
         # Gate bars over runs of one gate net
@@ -496,8 +509,9 @@ def main():
     drawing.channels["caps"] = {net: plate_bottom - 0.7 - index * TRACK_PITCH for index, net in enumerate(CAP_TRACKS)}
     caps_bottom = plate_bottom + 0.6
     resistor = drawing.resistor("xrr", x0 + 0.2, caps_bottom)
-    # the side capacitors' vias start past the trunks, whose Metal4 they would touch
-    right = max(x0 + resistor + 1.5, x0 + 0.4 + (len(TRUNKS) - 1) * TRUNK_PITCH + 1.0)
+    # the side capacitors' vias start past the trunks that reach the caps channel, whose Metal4 they would touch
+    reach = max(TRUNKS.index(net) for net in CAP_TRACKS if net in TRUNKS)
+    right = max(x0 + resistor + 1.5, x0 + 0.4 + reach * TRUNK_PITCH + 1.0)
     for name in SIDE_CAPACITORS:
         right = drawing.filter_capacitor(name, snap(right), "caps", "caps") + 2.5
     right += drawing.resistor("xrd", snap(right), caps_bottom) + 1.0
