@@ -60,13 +60,13 @@ ROWS = {
     "n1": Row("n1", +1, [PAIR, ["xm0r"], ["xm7r", "xvh"]],
               ["t", "b", "f", "inp", "fb", "vss", "nh", "pdb", "x", "tr", "vcn", "nr"]),
     "n2": Row("n2", -1, [["xmb1", "xmb2"], NMOS_CASCODES, ["xm0"], ["xm10", "xm11"], ["xm12", "xh2"], ["xmon"],
-                         ["xnc", "xen1", "xen2"], ["xrbb"]],
-              ["b", "assist", "ready", "rbs", "za", "zb", "z", "vss", "f", "t", "vtail", "vbleed", "vcn", "d",
+                         ["xnc", "xen1", "xen2"]],
+              ["b", "assist", "ready", "za", "zb", "z", "vss", "f", "t", "vtail", "vbleed", "vcn", "d",
                "v1", "n9", "v2", "out", "hold2"]),
     "p1": Row("p1", +1, [PMOS_CASCODES, ["xmop"], ["xm9"], ["xmh", "xcl", "xpv"], ["xs13", "xm13", "xm14"],
-                         ["xmrp"], ["xmrf", "xmrs", "xrba"], ["xmsd"], ["xzp"]],
+                         ["xmrp"], ["xmrf", "xmrs"], ["xmsd"], ["xzp"]],
               ["vdd", "c", "e", "d", "v1", "vcp", "out", "n9", "v2", "vbp", "vb2", "x", "vcn", "nr",
-               "nk", "range_slow", "ready", "s13", "assist", "rbs", "z", "vss"]),
+               "nk", "range_slow", "ready", "s13", "assist", "z", "vss"]),
     "p2": Row("p2", -1, [MIRROR], ["vdd", "c", "e", "d"], shared=True),
 }
 
@@ -89,7 +89,7 @@ RESISTOR_BENDS = 3
 
 # Vertical M4 trunks that join a net's tracks in several channels
 TRUNKS = ["e", "f", "out", "nr", "tr", "vss", "x", "vdd", "t", "b", "vcn", "d", "v1", "n9", "v2", "c", "nk",
-          "z", "ready", "assist", "rbs"]
+          "z", "ready", "assist"]
 TRUNK_PITCH = 0.8
 
 
