@@ -16,7 +16,9 @@ rsense load fb 0.2
 .csparam tstop={tramp+200u}
 * 50 steps a ramp at most: 20 ns on the 1 us ramp moves the start-up peak by 0.2 mV and the
 * time by 0.01 us against 5 ns (ff_hot, extracted core), at a quarter of the run time
-.csparam tmax={min(tramp/50, 1u)}
+* 0.7 us at most on the 1 ms ramp: with 1 us one run stopped with a timestep too small where
+* the supply crosses the supervisor's threshold (ss_cold, fast, signoff run, extracted core)
+.csparam tmax={min(tramp/50, 0.7u)}
 * Backward Euler: the second-order method stopped with a timestep too small where a 1 ms ramp
 * crosses the supply supervisor's threshold (1 to 3 runs in 40 of the schematic)
 .options method=gear maxord=1 reltol=1e-4

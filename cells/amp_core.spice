@@ -49,10 +49,11 @@ xcc2g out f cap_cmim w=14.5u l=14.5u
 
 * supply cancellation
 * V1 follows vdd to hold the output current, so the out-to-V1 capacitor and V1's own
-* capacitance pull a current from V1 on a supply step. 0.8 pF from vdd into f returns it
+* capacitance pull a current from V1 on a supply step. 0.88 pF from vdd into f returns it
 * through xm8 with the opposite sign. The bottom plate is on vdd, so that its own
-* capacitance to the substrate stays off f.
-xcs  f    vdd  cap_cmim w=22.8u l=22.8u
+* capacitance to the substrate stays off f. 0.8 pF left the worst supply rejection at
+* 200 pF, low power, ss_cold at 9.96 dB once the wake assist was drawn (extracted core).
+xcs  f    vdd  cap_cmim w=24u l=24u
 
 * cascode gate replica
 * A flipped voltage follower copies t at tr. The follower xm1r carries only its own
@@ -111,11 +112,11 @@ xmh  v1   ready vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * still showed 19 dB of gain margin
 xcm  out  v1  cap_cmim w=16u l=16u
 * Low-power damping of the same loop at 200 pF, where it peaks near 4 MHz, above the
-* cascode poles. 0.32 pF in series with 58 kohm from V1 to vdd; of 33 to 96 kohm with this
+* cascode poles. 0.33 pF in series with 58 kohm from V1 to vdd; of 33 to 96 kohm with this
 * capacitor, about 60 kohm damped most. The switch opens it in fast speed, where it would
 * cost gain-bandwidth. A larger capacitor damps more but lengthens the recovery from a burst at
-* low power and 1 nF past 0.7 us (design notes, A steadier line).
-xcd  v1   nd  cap_cmim w=14.5u l=14.5u
+* low power and 1 nF past 0.7 us (0.34 pF: 0.704 us at ss_hot, burst bench, extracted core).
+xcd  v1   nd  cap_cmim w=14.7u l=14.7u
 * 228 squares in four stripes
 xrd  nd   nk  vss rppd w=0.5u l=28u b=3
 * 1u/0.13u, a few kohm against the resistor; on while range_slow is low

@@ -9,8 +9,8 @@ gmC1/CC1 = gmC2/CC2, so that the non-dominant poles stay put over a fivefold cha
 load. A beta-multiplier reference with a start-up circuit feeds a bias distribution whose
 static ``range`` pin selects fast or low-power speed. A bias-ready hold keeps the output
 stage off until the bias runs, and the supply's path into the line is cancelled where it
-enters. The amplifier core with its compensation capacitors is drawn (146.8 x 115.7 um,
-16 985 um2) and every figure below comes
+enters. The static ``pd`` pin powers the buffer down. The amplifier core with its
+compensation capacitors is drawn (148.6 x 122.3 um, 18 179 um2) and every figure below comes
 from that core extracted with its capacitance, with the two bias blocks as schematics,
 unless the row says model.
 
@@ -42,6 +42,10 @@ Ports
      - input, static
      - high (vdd) for fast speed, low (vss) for low-power speed; changed only while the
        converter is idle
+   * - pd
+     - input, static
+     - high (vdd) powers the buffer down and leaves the line on its capacitor, low (vss)
+       runs it
 
 Operating conditions
 --------------------

@@ -8,7 +8,7 @@ and runs and by short runs on copies of the schematic, added C1 to C12, and the 
 the model, the range change and the load added C13 and C14. A review of the finished
 circuit, read as a converter team would read it, added D1 to D6, and a review of the plan
 beyond the specification added B1. A review of the steadier line added E1 to E4, and a
-review of the plan for supply dips added P1 and P3. Each entry gives the case
+review of the plan for supply dips and power-down added P1 to P5. Each entry gives the case
 that fails, how serious it is, what the design or the benches do about it and which run
 shows it. Figures come from
 the CI run recorded in the README (extracted core, schematic bias blocks), unless another
@@ -344,10 +344,44 @@ run is named.
      - ``step_peak_fall`` (met); ``step_peak_rise`` and ``dip_peak_1v`` stand in
        ``signoff/pending`` with their figures.
      - fixed for the falling step, open for the rising one
+   * - P2
+     - Pulling vcp to vdd in power-down wrecks the wake: vcp returns through its 1.5 us
+       filter after the release, the PMOS cascodes stay off and the line rises +600 mV (tt,
+       fast, 1 nF, in an emulation with ideal switches).
+     - serious
+     - A transmission gate in the filter opens in power-down, so vcp keeps its charge; vcp
+       pulled to vss instead cost 7.8 us of wake (design notes, Power-down). vcn keeps its
+       charge too (xvh).
+     - ``wake_peak``, ``wake_fall``, ``wake_time_held`` and ``wake_time_discharged``
+       (power_down bench), both speeds, 200 pF and 1 nF, every corner.
+     - fixed; a ``pd`` raised during a supply dip leaves vcp low (53.4 mV, scratch run), stated
+       in the datasheet
    * - P3
      - Releasing both output holds together let the output NMOS sink while the PMOS was
-       still held (167 mV lost at tt, low power, 200 pF, in an emulation).
+       still held (167 mV lost at tt, low power, 200 pF, in an emulation). Released a
+       microsecond apart, a held line still lost 125 mV (tt, fast, 200 pF, power_down bench,
+       schematic): V1 sat at vdd and the output NMOS came in at four times its idle current.
      - serious
-     - ``hold2`` holds V2 at vss until about a microsecond after V1 is released.
-     - ``dip_below_mv`` printed by the dip bench; ``dip_peak`` and ``dip_recover``.
+     - ``hold2`` holds V2 at vss until after V1 is released, and the wake assist in amp_core
+       keeps the output PMOS at about 0.8 of the NMOS current while ``assist`` is high.
+     - ``wake_fall`` (power_down bench, every corner); ``dip_below_mv`` printed by the dip
+       bench; ``dip_peak`` and ``dip_recover``.
+     - fixed
+   * - P4
+     - The held line does not keep its charge: the output NMOS leaks 245 nA at ff_hot with
+       its gate at vss, so 200 pF loses about 1.1 mV/us.
+     - serious
+     - No stacked device (its drop would cost the sink and headroom rows). The datasheet
+       gives the sleep time for which the line stays within 5 mV, and the wake is shown from
+       a line at 0.5 V and at 0 V.
+     - ``pdcase`` 2 and 3 of the power_down bench, every corner; ``pd_droop_mv`` printed.
+     - stated
+   * - P5
+     - With ``start`` clamped low the start-up pull-up keeps conducting, about 270 nA at tt.
+     - moderate
+     - The pull-up's gate is ``pd``, so the start-up path is switched off; pgate is pulled to
+       vdd so that the reference's PMOS copies do not multiply the NMOS units' leakage. The
+       largest remaining leakers are named in the design notes.
+     - ``pd_current`` (at most 1 uA, every corner); the ``startup_on`` fault, which leaves
+       the start-up circuit as it was, fails that row.
      - fixed

@@ -1,6 +1,6 @@
 """Datasheet plots from the run records of `signoff run signoff/refbuf.toml` (build/signoff/refbuf).
 
-Writes doc/loop_gain.png, doc/settling.png, doc/startup.png and doc/offset.png. Each plot
+Writes doc/loop_gain.png, doc/settling.png, doc/startup.png, doc/wake.png and doc/offset.png. Each plot
 reads the records of that one run, of the extracted core with the bias blocks as schematic.
 """
 
@@ -91,6 +91,25 @@ def startup(runs, out):
     figure.savefig(out / "startup.png")
 
 
+def wake(runs, out):
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), dpi=DPI)
+    for side, speed in ((axes[0], 1), (axes[1], 0)):
+        for case, label in ((1, "held"), (2, "at 0.5 V"), (3, "at 0 V")):
+            path = Path(runs) / "spec" / "power_down" / f"tt_cload_200p_pdcase_{case}_speed_{speed}" / "power_down.dat"
+            time, load, inp, _ = waveform.read_columns(path, 4)
+            keep = (time >= 13e-6) & (time <= 30e-6)
+            side.plot(time[keep] * 1e6 - 15, (load[keep] - inp[keep]) * 1e3, label=f"line {label}")
+        side.set_ylim(-30, 30)
+        side.axhline(0, color="grey", linewidth=0.5)
+        side.set_xlabel("time after pd falls (us)")
+        side.set_title("fast speed" if speed else "low power", fontsize=9)
+    axes[0].set_ylabel("out - inp (mV)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle("Wake from power-down, 200 pF, tt (extracted core)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "wake.png")
+
+
 def offset(runs, out):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in ("ss_cold", "ss_hot"):
@@ -121,6 +140,7 @@ def main():
         loop_gain(options.runs, corner, out)
         settling(options.runs, out)
         startup(options.runs, out)
+        wake(options.runs, out)
         offset(options.runs, out)
     except (OSError, waveform.MeasureError) as error:
         sys.exit(f"plots: {error}")

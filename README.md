@@ -8,17 +8,18 @@ compensation is split into CC1, from out to the source of the PMOS cascode, and 
 out to the source of the NMOS cascode, with gmC1/CC1 = gmC2/CC2. A static `range` pin
 selects fast or low-power speed. The supply's path into the line is cancelled where it
 enters, a bias-ready hold keeps the output stage off at power-up, and a supply supervisor
-holds both output devices through a supply dip. The circuit is
+holds both output devices through a supply dip. A static `pd` pin powers the buffer down
+and leaves the line on its decoupling capacitor. The circuit is
 hand-written SPICE and is simulated in ngspice.
 
 ```
              +------------+  iref  +--------------+  vtail vbleed   +-------------------------------+
  vdd, vss -->| bias_ref   |------->| bias_dist    |---------------->| amp_core                      |
              | beta mult. |        | 1 or 4 units |  vcp vb2        |  pair + cascodes + mirror: V1 |
-             | + start-up | range->| of master    |                 |  V1 -> stage 2 -> V2          |
-             +------------+        +--------------+       inp ----->|  V1 -> output PMOS (feedfwd)  |--> out
-                                                          fb  ----->|  V2 -> output NMOS            |
-                                                                    |  CC1: out->e   CC2: out->f    |
+             | + start-up | range->| of master    |  ready hold2    |  V1 -> stage 2 -> V2          |
+             +------------+        | holds, pd    |  assist pdb     |  V1 -> output PMOS (feedfwd)  |--> out
+                   ^               +--------------+       inp ----->|  V2 -> output NMOS            |
+       pd ---------+-----------------------^              fb  ----->|  CC1: out->e   CC2: out->f    |
                                                                     +-------------------------------+
 ```
 
