@@ -20,12 +20,12 @@ refbuf dip: supply dips and supply steps with the buffer settled and the input p
 .param edge = {dip == 5 || dip >= 8 ? 1u : 100n}
 .param low = {dip == 2 ? 20u : dip == 1 || dip == 5 ? 1u : step ? 1u : 5u}
 
-* The first edge starts at 3 us. The record ends 25 us after the last edge, which the post
+* The first edge starts at 3 us. The record ends 20 us after the last edge, which the post
 * script reads back from the record's end. The 1 ohm stands for the supply's own source
 * impedance, so the pin also sags with the buffer's current.
 .param first = 3u
 .param last = {step ? first + edge : first + 2*edge + low}
-.param tstop = {last + 25u}
+.param tstop = {last + 20u}
 vsup sup 0 pwl(0 {vstart} {first} {vstart} {first+edge} {vlow} {first+edge+low} {vlow}
 + {first+2*edge+low} {vend})
 rsup sup vdd 1

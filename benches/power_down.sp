@@ -7,9 +7,9 @@ refbuf power_down: the buffer settled, pd high for 10 us, then low, with the inp
 *  2      set to 0.5 V through a switch, as after a long sleep, opened 2 us before the wake
 *  3      set to 0 V the same way, as after a very long sleep
 *  4      left on its capacitor, pd high for 100 ns only, just before the wake
-.param twake = 15u
-.param tpd = {pdcase == 4 ? twake - 100n : 5u}
-.param tstop = {twake + 30u}
+.param twake = 13u
+.param tpd = {pdcase == 4 ? twake - 100n : 3u}
+.param tstop = {twake + 20u}
 .param vline = {pdcase == 3 ? 0 : 0.5}
 .param swon = {pdcase == 2 || pdcase == 3 ? 1 : 0}
 
@@ -28,7 +28,7 @@ rsense load fb 0.2
 
 * the discharge switch: 100 ohm closed, 1 Tohm open, closed from 1 us after pd rises until
 * 2 us before the wake
-vctl ctl 0 pwl(0 0 6u 0 6.1u {swon} {twake-2u} {swon} {twake-1.9u} 0)
+vctl ctl 0 pwl(0 0 4u 0 4.1u {swon} {twake-2u} {swon} {twake-1.9u} 0)
 vset set 0 {vline}
 sdis load set ctl 0 dischg
 .model dischg sw vt=0.5 vh=0.1 ron=100 roff=1e12

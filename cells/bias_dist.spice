@@ -84,7 +84,7 @@ xcfp  vcpf   pd    vcp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p p
 * ready holds the output stage off in amp_core while the master current is missing, the
 * supply is low (supervisor below) or pd is high, and then rises slowly from vss. Its
 * charge-up copies the cascode gate's: vcn takes 1.25 pF from a 0.47u/2u copy of vb2, ready
-* about 0.24 pF from a 0.47u/7u one, so ready arrives after vcn even where vb2 is still
+* about 0.24 pF from a 0.47u/7.5u one, so ready arrives after vcn even where vb2 is still
 * settling. A 0.15u/8u copy into 80 fF ran 2.5 times slower at ss_cold than at tt (its narrow
 * width), which held a wake at low power for 11 us.
 * 0.15u/60u pull-up, 50 to 175 nA over the corners
@@ -93,9 +93,10 @@ xmrdp starved vss     vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051
 xmrds starved vtail   vss vss sg13_lv_nmos w=6.7u l=2u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
 * 0.3u/0.13u clears ready while the master current is absent
 xmrdn ready   starved vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.47u/7u, the width of vcn's source, 0.29 of its current. With 8 um the wake from a held line
-* took 10.2 us at ss_cold, low power, 200 pF (signoff run, extracted core).
-xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.47u l=7u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
+* 0.47u/7.5u, the width of vcn's source, 0.27 of its current. With 8 um the wake from a held
+* line took 10.2 us at ss_cold, low power, 200 pF; with 7 um the line rose 20.4 mV above inp
+* after a 1 us supply ramp at ss_hot, low power, 1 nF (signoff runs, extracted core).
+xmrdc ready   vb2     vdd vdd sg13_lv_pmos w=0.47u l=7.5u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 * 0.21 pF, about 0.24 pF with the gates on ready; 0.25 pF held the wake from a held line at
 * ss_cold, low power, to 10.3 us (power_down bench on the schematic)
 xcrd  ready   vss     cap_cmim w=12u l=12u

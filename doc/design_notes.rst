@@ -497,6 +497,111 @@ of 10 and 18 dB on the extracted core. The rows ``step_peak_rise`` and ``dip_pea
 stand in ``signoff/pending`` with their figures. A rising step with 1 us edges stays within
 17.0 mV.
 
+Power-down
+----------
+
+A converter that sleeps or duty-cycles turns the buffer off with the static pin ``pd``
+(high powers down). In power-down the reference, every bias current and the output stage
+stop, and the line is left to its decoupling capacitor, so that its charge is still there
+at the wake.
+
+**Stopping.** ``pd`` goes to bias_ref and bias_dist, which each invert it locally.
+
+- bias_ref switches its start-up path off rather than clamping it: the start-up pull-up
+  xp_pull has ``pd`` on its gate, and xn_pds holds ``start`` low so that the kick stays
+  off. A clamped ``start`` with the pull-up left on drew about 270 nA (design review, P5).
+  ngate and ngc are pulled to vss and pgate to vdd. Left to its diode, pgate settled where
+  the PMOS carried the leakage of the four wide NMOS units, and the two PMOS copies drew
+  that again (0.9 uA in all at ff_hot, operating point of the schematic in power-down).
+- bias_dist pulls every bias root to the rail that turns its copies off: iref and vb2 to
+  vdd, vtail, vbn and vbleed to vss. ``ready`` is cleared at once, so V1 is held at vdd and,
+  through ``hold2``, V2 at vss before the bias has collapsed. ``armed`` is cleared too, so
+  that the wake runs as a power-up does.
+- vcp keeps its charge behind a transmission gate in the filter, which opens in power-down.
+  Pulled to vss instead, vcp came back through the 1.5 us filter at the wake, the PMOS
+  cascodes ran as switches that put CC1 onto V1, and the loop took 7.8 us to settle at tt
+  (power_down bench, schematic, first version). Pulled to vdd it would cut the cascodes off
+  (P2). The node leaks only through junctions, the NMOS ones toward vss, the safe side.
+- vcn keeps its charge as well. In amp_core xvh opens the replica string below xm7r in
+  power-down, so the 1.25 pF has no path to discharge. Discharged to vss in power-down, vcn
+  came back after ``ready`` at the wake, the NMOS cascodes were short, V1 fell, and the line
+  overshot by up to 30 mV (ss_cold, fast, 1 nF, from a line at 0.5 V, schematic). Kept, vcn
+  holds the cascodes' operating point through any length of power-down. Its switch drops a
+  few millivolts in the running string.
+
+**Waking.** When ``pd`` falls the buffer starts as from power-up: the start-up circuit
+kicks the reference, the master current returns, and ``ready`` rises from vss at a copy of
+vcn's charge-up, so V1 is released after the bias is back. ``hold2`` then lets V2 go. Two
+additions make the wake from a held line clean.
+
+- The ``ready`` replica is now a 0.47u/7u copy of vb2, the width of vcn's own source, into
+  about 0.24 pF. The 0.15u/8u copy into 80 fF that it replaces ran 2.5 times slower at
+  ss_cold than at tt, through the narrow device's threshold, and held the wake at low power
+  for 11 us. Faster replicas (a 0.22u/8u copy, or 0.47u/8u into 0.09 to 0.14 pF) let the
+  buffer go before vcn and the stage's internal nodes were back after a collapse of the
+  supply or from a discharged line, and the line overshot by 19 to 50 mV (dip, startup and
+  power_down benches, schematic).
+- A wake assist in amp_core. With the line held, the loop has no reason to pull V1 off the
+  supply: the output PMOS is off, and when ``hold2`` lets V2 go, V2 rises to the diode
+  voltage of its whole source current, so the output NMOS sinks up to four times its idle
+  current. Stage 1 moves V1 only as fast as the line's error drives it (gm1 is 26 uS), and
+  the line fell by 125 mV at tt, fast, 200 pF (power_down bench, schematic, before the
+  assist). While ``ready`` and ``assist`` are both high, a copy of the output PMOS (xcl, one
+  of its fingers) is compared at z with a copy of the output NMOS (xnc, half a finger), and
+  the follower xpv pulls V1 down whenever the NMOS copy wins, which keeps the PMOS current
+  at about 0.8 of the NMOS current (tt). At idle the two carry the same current, so z stays
+  high and the assist does nothing, and the window closes without a step. ``assist`` follows
+  ``hold2`` four times slower, about 3 us after the release of V1 at tt. During the window
+  xs13 also takes the iref part of V2's source current out, which halves the NMOS current
+  at the release at low power.
+
+We tried several other ways first, on the schematic with the power_down bench. A slower
+fall of ``hold2``, an ideal linear ramp of it and even an ideal 8 us linear ramp of V2's
+source current all still lost 30 to 100 mV at 200 pF, because V1 sat at vdd and the first
+few microamps of the NMOS had to drag it across 0.4 V through gm1. An upper clamp on V1
+near the PMOS threshold helped (15 mV) but its level would have to follow the threshold
+over the corners. The comparison of the two output devices follows the corners by itself,
+as long as the copies are drawn like the devices they copy: with a 1 um NMOS copy, like the
+V2 diode, the output NMOS carried 29 to 56 times the copy's current over the corners
+(narrow-width threshold), and the assist either acted at idle (ff_hot) or barely at all
+(ss_cold). An NMOS pull-down on V1 driven through an inverter acted as a bang-bang servo and
+sent the line up by 120 mV (ss_cold, fast, 200 pF).
+
+**Current in power-down.** The power_down bench averages the supply current over the last
+2 us of 10 us in power-down. The operating point of the schematic in power-down (line
+held at 0.6 V by a source) gives the largest leakers at ff_hot, of 0.75 uA in all: the
+reference's cascode and wide units under pgate's pull-up (0.11 uA), the vb2 pull-up
+through the 8u/2u copy of vtail (0.08 uA), the ``starved`` pull-up through its 6.7u/2u sense
+(0.08 uA), the V1 hold through the NMOS cascode and the pair into the tail (0.07 uA) and
+the iref pull-up through the reference's output copy (0.05 uA). At tt the same point gives
+28 nA. The output NMOS's leakage (245 nA at ff_hot) comes out of the line, not the supply.
+
+**The held line.** Neither output device drives the line in power-down, but both leak.
+The output NMOS leaks 245 nA at ff_hot with its gate at vss and the PMOS 21 nA into the
+line, so 200 pF loses about 1.1 mV/us there, and 1 nF about 0.22 mV/us. At tt the NMOS
+leaks 6 nA (0.03 mV/us at 200 pF) and at ss_hot 17.5 nA. We did not add a stacked device in
+the NMOS's source, whose drop would cost the sink current and headroom rows. The datasheet
+gives the sleep time for which the line stays within 5 mV, and the bench shows the wake
+from a line at 0.5 V and at 0 V.
+
+**pd at any moment.** Scratch runs of the schematic at every corner, both speeds, 200 pF
+and 1 nF, with the input present: a 100 ns pulse of ``pd`` 1 us into a 1 us supply ramp
+(peak of out above inp 6.8 mV); a supply ramp with ``pd`` high and ``pd`` falling 19 us
+after it (15.6 mV); ``pd`` high for 1 us, 3 us into the fade after ``range`` falls
+(15.0 mV); and ``pd`` pulsed during a dip of the supply to 0.7 V and raised again from
+0.5 us before the supply returns to 2 us after it (53.4 mV, ss_cold, fast, 200 pF). Every
+run settled to the same offset as without ``pd``, so no state sticks. The last case leaves
+vcp low: the vcp clamp follows the dip down, the filter's gate then keeps the low vcp
+through power-down, and the PMOS cascodes run as switches for the first microseconds of
+the wake. It is not bounded by a row; the datasheet asks for ``pd`` to be held steady
+through a supply dip. The 100 ns pulse with the line held is a case of the power_down
+bench (``pdcase`` 4).
+
+The mode adds 27 transistors: 6 in bias_ref, 13 in bias_dist (the inverter, seven pulls,
+the filter's gate and the ``assist`` window) and 8 in amp_core, with 0.49 pF of cap_cmim for
+``assist`` (324 um2) and 108 um2 more for the ``ready`` capacitor. The drawn amp_core grows
+from 16 985 to 18 179 um2; the bias blocks are not drawn yet.
+
 Layout
 ------
 
@@ -794,3 +899,37 @@ Design failures met in this version
   line (ff_hot, fast, 200 pF, dip bench, schematic), because the output NMOS came in too late to pull it back.
   0.12 pF left 14.6 mV on the schematic (17.1 mV in the signoff run, extracted core).
 
+- Pulled to vss in power-down, vcp came back through its filter at the wake and ran the
+  PMOS cascodes as switches, and the line took 7.8 us to settle at tt (power_down bench,
+  schematic). The filter's transmission gate now keeps vcp's charge (Power-down).
+- A wake from a held line lost 125 mV (tt, fast, 200 pF, power_down bench, schematic):
+  V1 sat at vdd and the output NMOS came in at up to four times its idle current. Slower
+  releases of V2, up to an ideal 8 us ramp of its source current, still lost 30 to 100 mV
+  at 200 pF. Fixed by the wake assist.
+- The assist's first NMOS copy, 1 um wide like the V2 diode, saw the output NMOS carry 29
+  to 56 times its current over the corners, through the narrow device's threshold
+  (operating points of the schematic), so the assist acted at idle at ff_hot. The copies
+  are now one finger of the output PMOS and half a finger of the output NMOS.
+- An NMOS pull-down on V1, driven from z through an inverter, acted as a bang-bang servo
+  and sent the line up by 120 mV (ss_cold, fast, 200 pF, power_down bench, schematic).
+  The pull is the follower xpv.
+- Discharged to vss in power-down, vcn came back after ``ready`` and the line overshot by
+  up to 30 mV on the wake from 0.5 V (ss_cold, fast, 1 nF, schematic). xvh keeps vcn.
+- pgate left to its diode in power-down tripled the leakage of the reference's wide NMOS
+  units through the two PMOS copies (0.9 uA at ff_hot, operating point of the schematic).
+  It is pulled to vdd.
+- The 0.15u/8u ``ready`` replica ran 2.5 times slower at ss_cold than at tt and held the
+  wake at low power for 11 us; 0.47u/8u into 0.24 pF still took 10.2 us on the extracted
+  core at ss_cold, low power, 200 pF (signoff run). It is 0.47u/7u.
+- A charge path that sped ``ready`` up while vcn was held (a copy of vb2 through an NMOS
+  follower on vcn) also released the buffer early after a dip to 0.7 V, when vcn is held as
+  well (+29 mV at ff_hot, fast, 200 pF, dip bench, schematic). Gated by ``armed`` it broke
+  ngspice's operating point in a dip run at ss_cold (gmin and source stepping failed). It
+  was dropped.
+- One start-up run with a 1 ms ramp stopped with a timestep too small (ss_cold, fast,
+  signoff run, extracted core). The bench's largest step on the 1 ms ramp is now 0.7 us.
+- Once the assist was drawn, the worst supply rejection at 200 pF fell to 9.96 dB (ss_cold,
+  low power, extracted core, against 12.0 dB on the schematic). A damping resistor of 26 to
+  32 um, smaller assist copies and a 1 um xpv left it within 0.03 dB. xcs grew to 0.88 pF and
+  xcd to 0.33 pF (10.10 dB); 0.34 pF of xcd gave 10.22 dB but a burst recovery of 0.704 us at
+  ss_hot, low power, 1 nF (burst bench, extracted core).

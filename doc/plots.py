@@ -97,8 +97,8 @@ def wake(runs, out):
         for case, label in ((1, "held"), (2, "at 0.5 V"), (3, "at 0 V")):
             path = Path(runs) / "spec" / "power_down" / f"tt_cload_200p_pdcase_{case}_speed_{speed}" / "power_down.dat"
             time, load, inp, _ = waveform.read_columns(path, 4)
-            keep = (time >= 13e-6) & (time <= 30e-6)
-            side.plot(time[keep] * 1e6 - 15, (load[keep] - inp[keep]) * 1e3, label=f"line {label}")
+            keep = (time >= 11e-6) & (time <= 28e-6)
+            side.plot(time[keep] * 1e6 - 13, (load[keep] - inp[keep]) * 1e3, label=f"line {label}")
         side.set_ylim(-30, 30)
         side.axhline(0, color="grey", linewidth=0.5)
         side.set_xlabel("time after pd falls (us)")

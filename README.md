@@ -159,10 +159,13 @@ signoff/refbuf.toml` 903 s for the rows and 7 s for the faults, with the figures
 | `tests/` | pytest tests of the post scripts, the model and the LU.b measurement, `cases/` with their inputs, and `faults/` with the planted faults |
 | `doc/` | the datasheet with its plots and their generator `plots.py`, the design review table, the design notes and the notes on the range change, the load current and noise |
 
-The IP has no clocked logic. The `range` pin is decoded by a two-transistor inverter in
-bias_dist, so there is no logic bench, no digital flow and no logic fault.
+The IP has no clocked logic. The `range` and `pd` pins are decoded by two-transistor
+inverters in bias_ref and bias_dist, so there is no logic bench, no digital flow and no
+logic fault.
 
 The planted faults are `startup_open` (the start-up device's drain lifted, caught by
 `ref_start`), `master_diode` (the master diode drawn at twice the tail's width, which
 halves every copy of the master current and moves the model's gain-bandwidth, caught by
-`gbw_fast`) and `cc2_on_e` (CC2's plate drawn onto e, caught by LVS).
+`gbw_fast`), `startup_on` (the start-up circuit left as it was before power-down, so that it
+runs against the power-down pull-downs, caught by `pd_current`) and `cc2_on_e` (CC2's plate
+drawn onto e, caught by LVS).
