@@ -24,15 +24,16 @@ cl2 load2 0 {cload}
 rsense2 load2 fb2 0.2
 istep load2 0 pulse(0 2u 1u 10n 10n 21.99u 1)
 
-* The step needs 45 us; the kick's figure reads its record to 21 us only. A 5 ns step holds
-* 25 points in a period of the fastest ring seen (8 MHz); against 2 ns the overshoot moved by
-* 0.03 points of a percent (ff_hot, extracted core) at less than half the run time.
+* The step needs 45 us; the kick's figure reads its record to 21 us only. A 10 ns step holds
+* 12 points in a period of the fastest ring seen (8 MHz); against 5 ns the overshoot moved by
+* 0.06 points of a percent and the ring ratio stayed below 2e-5 (ff_hot, extracted core), at
+* two thirds of the run time.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(load1) v(load2)
-tran 5n 45u
+tran 10n 45u
 wrdata ring.dat v(load1)
 wrdata step.dat v(load2)
 .endc

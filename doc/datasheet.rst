@@ -370,6 +370,92 @@ fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over 
 passives' corners, from the rppd and cap_cmim values, ``doc/range_change.rst``), so ``range`` must be changed while the converter is idle, and the line
 is back within 0.1 % within 20 us.
 
+Power-down
+----------
+
+With ``pd`` high the reference, every bias current and the output stage are off, and the
+line is left to its decoupling capacitor. Neither output device drives it, so it keeps its
+charge, less the leakage below, and the wake starts near the input. When ``pd`` falls the
+buffer starts as it does from power-up: the reference restarts, the output stage is held
+until the bias is back, and a wake assist brings the output stage in without pulling the
+held line. Figures from the power_down bench (extracted core, every corner, both speeds,
+200 pF and 1 nF), which settles the buffer, raises ``pd`` for 10 us and measures after it
+falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Condition
+   * - Supply current in power-down
+     - @IDD_TT@ at tt, at most @IDD_MAX@ (@IDD_WHERE@)
+     - over the last 2 us of 10 us in power-down
+   * - Wake time, line held
+     - at most @WH@ (@WH_WHERE@)
+     - from the fall of ``pd`` until out stays within 0.6 mV
+   * - Wake time, line at 0.5 V or 0 V
+     - at most @WD@ (@WD_WHERE@)
+     - same
+   * - Peak of out above inp after the wake
+     - at most @PK@ (@PK_WHERE@)
+     - line held, at 0.5 V or 0 V, or after a 100 ns pulse of ``pd``
+   * - Fall of out below its value at the wake
+     - at most @FL@ (@FL_WHERE@)
+     - same
+   * - Move of the line as ``pd`` rises
+     - up to @EN@ (@EN_WHERE@)
+     - within 0.5 us of the rise, from the output devices' gate charge
+
+After a longer power-down the supply current settles at the leakage of the stopped
+circuit, at most 0.75 uA at ff_hot and 28 nA at tt (operating point of the schematic in
+power-down). The held line leaks through the output NMOS, whose gate is at vss, less the
+output PMOS's leakage into it (operating point of the schematic, line at 0.6 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leakage out of the line
+     - Sleep for 5 mV at 200 pF
+     - Sleep for 5 mV at 1 nF
+   * - ff_hot
+     - 224 nA
+     - 4.5 us
+     - 22 us
+   * - ss_hot
+     - 16 nA
+     - 62 us
+     - 0.31 ms
+   * - tt
+     - 5.7 nA
+     - 0.18 ms
+     - 0.88 ms
+   * - ff_cold
+     - 0.67 nA
+     - 1.5 ms
+     - 7.5 ms
+   * - ss_cold
+     - 11 pA
+     - longer than 50 ms
+     - longer than 50 ms
+
+After a longer sleep the line starts lower, and the wake is the one from a discharged
+line: the bench shows it from 0.5 V and from 0 V, within the figures above.
+
+For a chip team:
+
+- Hold ``range`` steady from before ``pd`` falls until the wake is over; select the speed
+  before the wake, not during it. A change of ``range`` during the wake settled in a
+  scratch run (15.0 mV peak above inp), but no row bounds it.
+- Do not raise ``pd`` during a supply dip. With ``pd`` raised during a dip to 0.7 V and
+  released after the supply's return, the line rose 53.4 mV above inp at ss_cold, fast,
+  200 pF (scratch run, schematic), because vcp kept its low value from the dip through
+  power-down. A 100 ns pulse of ``pd``, ``pd`` during power-up and ``pd`` during a range
+  change all settled to the same offset as without ``pd``.
+- ``pd`` may be pulsed for as little as 100 ns; the buffer always waits for its bias
+  before it lets the output stage go.
+
 Model against the transistors
 -----------------------------
 
@@ -520,6 +606,12 @@ The 0.1 V step both ways at tt (settle bench). The falling edge slews at the sin
 Start-up with 1 us and 1 ms supply ramps at tt, fast speed, 1 nF (startup bench): the
 output stays low until the bias-ready hold lets go, then rises to inp without overshoot.
 
+.. image:: wake.png
+
+Wake from power-down at tt, 200 pF, both speeds (power_down bench): out minus inp after
+``pd`` falls, with the line held through 10 us of power-down, set to 0.5 V, or set to 0 V.
+The line at 0 V comes into the plot's range as it slews up.
+
 .. image:: offset.png
 
 Offset of the 30 mismatch samples at both slow corners, three inputs each (track bench,
@@ -543,5 +635,9 @@ Open items
 - The line's peak on a fast rising supply (1.08 to 1.32 V in 100 ns, 39.1 mV) and on the
   return from a dip to 1.0 V (57.4 mV) exceed the 20 mV of the own rows; both are the
   supply rejection at 1 to 5 MHz.
+
+- The wake from a line at 0 V rises 22.6 mV above inp at ss_hot, fast, 1 nF, over the
+  20 mV of the own row; every other wake stays within it.
+- ``pd`` raised during a supply dip is not covered by a row (Power-down).
 
 The offset is untrimmed, and the bias blocks and the top cell are not drawn yet.

@@ -407,9 +407,9 @@ The changes, all in bias_dist except the hold on V2:
 - **A collapse clears ready.** After a collapse the master current returns within 0.2 us,
   before either detector sees anything. 0.1 pF from vdd to ``starved`` kicks it high while
   the supply comes back, which clears ``ready`` from wherever the collapse left it.
-  ``ready`` then rises again from vss, charged by a copy of vb2 in the same ratio to its
-  capacitor as the vcn string has to xcn (1.25 times vcn's rate, from the sizes), so it
-  arrives about with the cascode gate.
+  ``ready`` then rises again from vss, charged by a copy of vb2 into its own capacitor,
+  about 1.4 times vcn's rate from the sizes (0.47u/7.5u into 0.24 pF against 0.47u/2u into
+  1.25 pF, Power-down below), so it arrives with the cascode gate.
 - **The output NMOS is held and released after V1.** xh2 in amp_core pulls V2 to vss while
   ``hold2`` is high. bias_dist holds ``hold2`` at vdd while ``ready`` is low, and lets it
   fall through 0.12 pF once V1 is released, so V2 comes up about a microsecond after V1.
@@ -537,10 +537,10 @@ additions make the wake from a held line clean.
 - The ``ready`` replica is now a 0.47u/7u copy of vb2, the width of vcn's own source, into
   about 0.24 pF. The 0.15u/8u copy into 80 fF that it replaces ran 2.5 times slower at
   ss_cold than at tt, through the narrow device's threshold, and held the wake at low power
-  for 11 us. Faster replicas (a 0.22u/8u copy, or 0.47u/8u into 0.09 to 0.14 pF) let the
-  buffer go before vcn and the stage's internal nodes were back after a collapse of the
-  supply or from a discharged line, and the line overshot by 19 to 50 mV (dip, startup and
-  power_down benches, schematic).
+  for 11 us. Faster replicas (0.22u/8u into 80 fF, or 0.47u/8u into 0.09 pF) let the
+  buffer go before vcn and the stage's internal nodes were back after a power-up or from a
+  discharged line, and the line overshot by 20 to 43 mV (startup and power_down benches,
+  schematic).
 - A wake assist in amp_core. With the line held, the loop has no reason to pull V1 off the
   supply: the output PMOS is off, and when ``hold2`` lets V2 go, V2 rises to the diode
   voltage of its whole source current, so the output NMOS sinks up to four times its idle
@@ -548,10 +548,13 @@ additions make the wake from a held line clean.
   the line fell by 125 mV at tt, fast, 200 pF (power_down bench, schematic, before the
   assist). While ``ready`` and ``assist`` are both high, a copy of the output PMOS (xcl, one
   of its fingers) is compared at z with a copy of the output NMOS (xnc, half a finger), and
-  the follower xpv pulls V1 down whenever the NMOS copy wins, which keeps the PMOS current
-  at about 0.8 of the NMOS current (tt). At idle the two carry the same current, so z stays
-  high and the assist does nothing, and the window closes without a step. ``assist`` follows
-  ``hold2`` four times slower, about 3 us after the release of V1 at tt. During the window
+  the follower xpv pulls V1 down whenever the NMOS copy wins, which brings the PMOS in with
+  the NMOS until the loop has taken V1 over. At idle the two output devices carry the same
+  current and z stays high, so the assist does nothing there, and the window closes without
+  a step. The copies were sized so that z stays high at idle at every corner: with xnc 10 %
+  wider (3.1u) the assist already acted at idle at ff_hot, low power (power_down bench with
+  the window held open, schematic). ``assist`` falls like ``hold2`` but on four times the
+  capacitance, so the window lasts a few microseconds after the release of V1. During the window
   xs13 also takes the iref part of V2's source current out, which halves the NMOS current
   at the release at low power.
 
@@ -585,7 +588,7 @@ gives the sleep time for which the line stays within 5 mV, and the bench shows t
 from a line at 0.5 V and at 0 V.
 
 **pd at any moment.** Scratch runs of the schematic at every corner, both speeds, 200 pF
-and 1 nF, with the input present: a 100 ns pulse of ``pd`` 1 us into a 1 us supply ramp
+and 1 nF, with the input present and the ``ready`` replica at 0.47u/8u: a 100 ns pulse of ``pd`` 1 us into a 1 us supply ramp
 (peak of out above inp 6.8 mV); a supply ramp with ``pd`` high and ``pd`` falling 19 us
 after it (15.6 mV); ``pd`` high for 1 us, 3 us into the fade after ``range`` falls
 (15.0 mV); and ``pd`` pulsed during a dip of the supply to 0.7 V and raised again from

@@ -322,8 +322,9 @@ run is named.
      - amp_core's area had grown to 16 900 um2 against an aim of 12 000 um2, and the range
        switch's filter in bias_dist is not drawn.
      - moderate
-     - Not in this step. The core gains xh2 and one track (16 985 um2); the bias blocks are
-       drawn in a later step.
+     - Not in this step. The core gains xh2 and one track (16 985 um2), and then the
+       power-down switch and the wake assist (18 179 um2); the bias blocks are drawn in a
+       later step.
      - Area in ``signoff run signoff/amp_core.toml``.
      - open, for the step that draws the bias blocks
    * - E4
