@@ -70,7 +70,7 @@ Operating conditions
    * - Supply ramp at power-up
      - shown with 1 us and 1 ms ramps from 0 V, input present
    * - Supply ripple
-     - within 0.6 mV on the line for up to 5.7 mV of ripple (1 nF) or 1.9 mV (200 pF) at any
+     - within 0.6 mV on the line for up to 6.5 mV of ripple (1 nF) or 1.9 mV (200 pF) at any
        frequency from 100 kHz to 100 MHz (small-signal, worst corner)
 
 The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, worst-case
@@ -99,12 +99,12 @@ and bias_dist as schematics.
      - extracted
    * - Tracking error, every corner
      - within 10 mV
-     - -1.27 mV
+     - -1.40 mV
      - ff_hot, fast
      - extracted
    * - Gain-bandwidth, fast, 1 nF
      - at least 0.5 MHz
-     - 0.602 MHz
+     - 0.601 MHz
      - ss_hot, inp 0.55 V
      - extracted
    * - Gain-bandwidth, low power, 1 nF
@@ -114,22 +114,22 @@ and bias_dist as schematics.
      - extracted
    * - Phase margin, both speeds, 200 pF to 1 nF
      - at least 45 deg
-     - 65.7 deg
+     - 65.1 deg
      - ff_hot, fast, 1 nF
      - extracted
    * - Gain margin, both speeds, 200 pF to 1 nF
      - at least 10 dB
-     - 16.9 dB
+     - 16.7 dB
      - ff_cold, fast, 1 nF
      - extracted
    * - Phase margin at 3 nF, fast (stretch)
      - at least 30 deg
-     - 45.0 deg
+     - 44.1 deg
      - ff_hot
      - extracted
    * - Settling to 0.1 %, 0.55 to 0.65 V, fast, 1 nF
      - at most 6 us
-     - 1.60 us
+     - 1.63 us
      - ss_cold
      - extracted
    * - Supply current, fast, reference included
@@ -139,32 +139,32 @@ and bias_dist as schematics.
      - extracted
    * - Supply current, low power, reference included
      - at most 140 uA
-     - 69.2 uA
+     - 69.1 uA
      - tt
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
      - at most 50 us
-     - 13.3 us
+     - 10.0 us
      - ss_cold, low power, 1 us
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
      - at least 40 deg
-     - 69.8 deg
+     - 69.1 deg
      - ss_hot
      - extracted
    * - Offset before trim, 30 mismatch samples, fast, 1 nF
      - within 10 mV
-     - -6.01 mV (sigma 2.11 mV)
+     - -3.89 mV (sigma 1.71 mV)
      - ss_hot
      - extracted
    * - Model gain-bandwidth against the transistors
      - at most 15 %
-     - 0.74 %
+     - 0.75 %
      - ff_hot
      - model against extracted
    * - Model settling time against the transistors
      - at most 15 %
-     - 4.1 %
+     - 12.5 %
      - tt
      - model against extracted
 
@@ -182,47 +182,47 @@ These rows gate CI like the specification's and come from the same run.
      - Where
    * - Settling to 0.1 %, falling step, fast, 1 nF
      - at most 6 us
-     - 2.36 us
+     - 2.39 us
      - ss_cold
    * - Offset before trim, 30 samples, low power
      - within 10 mV
-     - -4.90 mV (sigma 1.75 mV)
+     - -3.58 mV (sigma 1.50 mV)
      - ss_hot
    * - Loop gain at 10 Hz
      - at least 75 dB
-     - 81.5 dB
+     - 81.8 dB
      - ss_hot
    * - Load-step overshoot, 200 pF to 1 nF
      - at most 25 %
-     - 2.9 %
+     - 3.5 %
      - ff_hot, low power, 1 nF
    * - Excursion of out on a range change
      - within 5 mV
-     - -4.19 mV
+     - -4.32 mV
      - ff_hot, 1 nF
    * - Recovery to 0.6 mV after a range change
      - at most 20 us
-     - 14.6 us
+     - 14.7 us
      - ss_hot, 200 pF
    * - DC source current for a 1 mV move, fast / low power
      - at least 160 / 100 uA
-     - 202 / 135 uA
+     - 202 / 131 uA
      - ss_hot, inp 0.65 V
    * - DC sink current for a 1 mV move, fast / low power
      - at least 100 / 50 uA
-     - 119 / 64 uA
+     - 118 / 64 uA
      - ss_cold, inp 0.55 V
    * - Error at the rated source / sink current
      - within 10 mV
-     - -1.37 / -1.20 mV
+     - -1.50 / -1.32 mV
      - ff_hot, fast, 200 pF
    * - Phase margin at the rated source / sink current
      - at least 45 deg
-     - 49.9 / 62.7 deg
+     - 49.2 / 61.8 deg
      - ff_cold, fast, 1 nF
    * - Gain margin at the rated source / sink current
      - at least 10 dB
-     - 17.7 / 17.1 dB
+     - 17.5 / 16.9 dB
      - ff_cold, fast
    * - Output noise density at 1 kHz, 200 pF and 1 nF (small-signal estimate)
      - at most 1000 nV/rtHz
@@ -230,47 +230,47 @@ These rows gate CI like the specification's and come from the same run.
      - ff_hot, fast
    * - Output noise, 1 Hz to 10 MHz, 200 pF and 1 nF (small-signal estimate)
      - at most 290 uV (Noise budget, below)
-     - 255 uV
+     - 257 uV
      - ff_hot, fast, 200 pF
    * - Supply rejection at 1 kHz
      - at least 46 dB
-     - 57.2 dB
+     - 57.9 dB
      - ss_hot, low power
    * - Supply rejection at 100 kHz
      - at least 12 dB
-     - 22.9 dB
+     - 24.0 dB
      - ss_hot, low power, 1 nF
    * - Least supply rejection, 100 kHz to 100 MHz, 1 nF
      - at least 18 dB
-     - 19.3 dB at 1.9 MHz
+     - 20.8 dB at 1.9 MHz
      - ff_hot, fast
    * - Least supply rejection, 100 kHz to 100 MHz, 200 pF
      - at least 10 dB
-     - 10.1 dB at 4.2 MHz
+     - 10.09 dB at 4.2 MHz
      - ss_cold, low power
    * - Line's move on a 20 mV supply step, 100 ns edges, 1 ohm source
      - within 3 mV
-     - 2.75 mV (1.63 mV at 1 nF)
+     - 2.57 mV (1.42 mV at 1 nF)
      - ss_cold, low power, 200 pF
    * - Recovery to 0.6 mV after the supply step
      - at most 3 us
-     - 2.47 us (0.47 us in fast speed)
+     - 2.43 us (0.38 us in fast speed)
      - ss_hot, low power
    * - Peak above the line's level on a dip to 0 V or 0.7 V
      - at most 20 mV
-     - 17.1 mV
+     - 18.2 mV
      - ff_hot, fast, 1 nF, 1 us at 0 V
    * - Peak above the line's level on a dip to 1.0 V
      - at most 20 mV
-     - 57.4 mV (not met)
+     - 54.2 mV (not met)
      - ff_hot, low power, 200 pF
    * - Peak above the line's level on a step from 1.32 to 1.08 V
      - at most 20 mV
-     - 5.0 mV
+     - 7.5 mV
      - ss_cold, fast, 200 pF
    * - Peak above the line's level on a step from 1.08 to 1.32 V
      - at most 20 mV
-     - 39.1 mV (not met)
+     - 38.1 mV (not met)
      - ss_cold, low power, 200 pF, 100 ns edge
    * - Back within 1 mV after the last supply edge, every dip and step
      - at most 20 us
@@ -278,11 +278,11 @@ These rows gate CI like the specification's and come from the same run.
      - ss_cold, low power, 200 pF, 20 us at 0 V
    * - Peak of out above inp at power-up, 1 nF
      - at most 20 mV
-     - 8.85 mV
+     - 15.8 mV
      - ff_cold, low power, 1 us ramp
    * - Peak of out above inp at power-up, 200 pF
      - at most 20 mV
-     - 1.98 mV
+     - 5.40 mV
      - ff_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
@@ -290,11 +290,11 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power, 1 nF
    * - Ripple under the kicks, 1 nF / 200 pF
      - at most 1.3 / 10 mV
-     - 0.94 / 8.34 mV
+     - 0.94 / 8.22 mV
      - ff_cold, fast / ss_cold, fast
    * - Recovery to 0.6 mV after the kicks
      - at most 0.7 us
-     - 0.682 us
+     - 0.699 us
      - ss_hot, low power, 1 nF
    * - LU.b, largest distance from an N+ area to a tie, drawn core
      - at most 20 um
@@ -322,7 +322,7 @@ of plus and minus 0.6 V against the 0.6 V line):
 - The budget holds the line's noise, 1 Hz to 10 MHz at the load, to a quarter of q at a
   full-scale input, 293 uV rms; the row ``noise_rms`` bounds it at 290 uV at both speeds,
   200 pF and 1 nF, every corner. At that limit a full-scale sine loses 1.4 dB of SNR
-  (205 uV of line noise beside 338 uV of quantisation noise); at the worst figure, 255 uV,
+  (205 uV of line noise beside 338 uV of quantisation noise); at the worst figure, 257 uV,
   it loses 1.1 dB.
 - At 12 bits the quantisation noise is 85 uV, and the line's share of up to 180 uV would
   cost about 7 dB of SNR, more than a bit. A 12-bit converter needs a quieter stage 1,
@@ -334,16 +334,16 @@ noise at its bit decisions without filtering it.
 Supply and power-up
 -------------------
 
-- Supply rejection: at least 57 dB at 1 kHz and 22.9 dB at 100 kHz; from 100 kHz to
-  100 MHz at least 19.3 dB at 1 nF and 10.1 dB at 200 pF (low power, ss_cold, 4.2 MHz).
-  A supply ripple stays within 0.6 mV on the line up to 5.7 mV at 1 nF or 1.9 mV at
+- Supply rejection: at least 57 dB at 1 kHz and 24.0 dB at 100 kHz; from 100 kHz to
+  100 MHz at least 20.8 dB at 1 nF and 10.09 dB at 200 pF (low power, ss_cold, 4.2 MHz).
+  A supply ripple stays within 0.6 mV on the line up to 6.5 mV at 1 nF or 1.9 mV at
   200 pF at any frequency in that range.
 - A 20 mV supply step with 100 ns edges, through 1 ohm of source impedance, moves the line
-  by at most 1.63 mV at 1 nF and 2.75 mV at 200 pF, and the line is back within 0.6 mV
-  within 0.47 us in fast speed and 2.47 us at low power.
+  by at most 1.42 mV at 1 nF and 2.57 mV at 200 pF, and the line is back within 0.6 mV
+  within 0.38 us in fast speed and 2.43 us at low power.
 - Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
-  The output stays off until the bias runs, and out rises no more than 8.85 mV above inp
-  (1 nF) and 1.98 mV (200 pF). Out is ready within 13.3 us after the ramp. During a 1 us
+  The output stays off until the bias runs, and out rises no more than 15.8 mV above inp
+  (1 nF) and 5.40 mV (200 pF). Out is ready within 12.3 us after the ramp. During a 1 us
   ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
   decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
   once the buffer runs.
@@ -353,16 +353,16 @@ Supply dips and steps were shown with the input present, the supply moved throug
 
 - When the supply falls below 0.84 to 1.02 V (over the corners) after the buffer has run,
   both output devices are held off and the line is left to its decoupling capacitor. After
-  a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us, the line rises at most 17.1 mV
-  above its level before the dip and is back within 1 mV within 12.3 us of the supply's
-  return. A dip to 0.7 V lowers the line by up to 109 mV (ss_hot, low power, 200 pF), and a
+  a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us, the line rises at most 18.2 mV
+  above its level before the dip and is back within 1 mV within 10.0 us of the supply's
+  return. A dip to 0.7 V lowers the line by up to 69 mV, and a
   dip to 0 V drains it into the dead supply, so it restarts from up to 513 mV below.
-- A supply step from 1.32 to 1.08 V moves the line by at most 5.0 mV above and 72 mV below
-  its level, back within 1 mV within 5.1 us.
+- A supply step from 1.32 to 1.08 V moves the line by at most 7.5 mV above and 69 mV below
+  its level, back within 1 mV within 5.2 us.
 - A supply that rises fast is not held: 1.08 to 1.32 V in 100 ns lifts the line by up to
-  39.1 mV (ss_cold, low power, 200 pF), and the return from a dip to 1.0 V at 1.32 V by up
-  to 57.4 mV (ff_hot, low power, 200 pF), both over the 20 mV that we aim for. With 1 us
-  edges the rise stays within 17.0 mV. The line is back within 1 mV within 8.3 us.
+  38.1 mV (ss_cold, low power, 200 pF), and the return from a dip to 1.0 V at 1.32 V by up
+  to 54.2 mV (ff_hot, low power, 200 pF), both over the 20 mV that we aim for. With 1 us
+  edges the rise stays within 15.4 mV. The line is back within 1 mV within 8.3 us.
 - The supervisor, the vcp clamp and the holds draw about 1 uA in all (tt).
 
 The supply current above applies with ``range`` static. On a change of ``range`` the three
@@ -389,23 +389,24 @@ falls:
      - Figure
      - Condition
    * - Supply current in power-down
-     - @IDD_TT@ at tt, at most @IDD_MAX@ (@IDD_WHERE@)
+     - 30 nA at tt, at most 0.58 uA (ff_hot, fast, 200 pF, line held)
      - over the last 2 us of 10 us in power-down
    * - Wake time, line held
-     - at most @WH@ (@WH_WHERE@)
+     - at most 9.83 us (ss_cold, low power, 200 pF, line held)
      - from the fall of ``pd`` until out stays within 0.6 mV
    * - Wake time, line at 0.5 V or 0 V
-     - at most @WD@ (@WD_WHERE@)
+     - at most 12.6 us (ss_cold, low power, 200 pF, line at 0 V)
      - same
    * - Peak of out above inp after the wake
-     - at most @PK@ (@PK_WHERE@)
+     - at most 22.6 mV (ss_hot, fast, 1 nF, line at 0 V), over the own row's 20 mV;
+       within 8.3 mV from a held line
      - line held, at 0.5 V or 0 V, or after a 100 ns pulse of ``pd``
    * - Fall of out below its value at the wake
-     - at most @FL@ (@FL_WHERE@)
+     - at most 18.4 mV (ss_cold, low power, 200 pF, line held)
      - same
    * - Move of the line as ``pd`` rises
-     - up to @EN@ (@EN_WHERE@)
-     - within 0.5 us of the rise, from the output devices' gate charge
+     - up to 5.5 mV (ss_hot, fast, 200 pF)
+     - within 0.5 us of the rise (printed by the bench, bounded by no row)
 
 After a longer power-down the supply current settles at the leakage of the stopped
 circuit, at most 0.75 uA at ff_hot and 28 nA at tt (operating point of the schematic in
@@ -472,29 +473,29 @@ bench, same run). Fast speed, 1 nF; the gain-bandwidth is the lower of inp 0.55 
      - Rising step, model / transistors (us)
      - Falling step, model / transistors (us)
    * - tt
-     - 0.791 / 0.788
-     - 0.974 / 0.936
-     - 1.792 / 1.810
+     - 0.790 / 0.787
+     - 0.952 / 1.087
+     - 1.806 / 1.797
    * - ss_cold
-     - 0.661 / 0.658
-     - 1.628 / 1.598
-     - 2.250 / 2.360
+     - 0.660 / 0.658
+     - 1.662 / 1.631
+     - 2.288 / 2.394
    * - ss_hot
-     - 0.604 / 0.601
-     - 1.396 / 1.349
-     - 1.614 / 1.903
+     - 0.603 / 0.601
+     - 1.430 / 1.374
+     - 1.918 / 1.989
    * - ff_cold
-     - 1.054 / 1.050
-     - 0.894 / 0.909
-     - 1.540 / 1.535
+     - 1.053 / 1.048
+     - 0.912 / 0.924
+     - 1.548 / 1.532
    * - ff_hot
-     - 0.922 / 0.915
-     - 1.090 / 1.107
-     - 1.488 / 1.474
+     - 0.919 / 0.913
+     - 1.102 / 1.113
+     - 1.492 / 1.468
 
-The rising step is the row's figure (within 4.1 %); the falling step, which is printed
-only, agrees within 4.7 % except at ss_hot (15.2 %), where the transistors' settling time
-is set by a late bump that just crosses the 0.1 % band (design notes, The Python model).
+The rising step is the row's figure (within 12.4 %, at tt, where the transistors' step
+settles later than in the previous version while the model's did not move; design notes,
+The Python model); the falling step, which is printed only, agrees within 4.4 %.
 
 Long records
 ------------
@@ -632,8 +633,8 @@ Open items
 - The kit's DRC deck checks LU.b more weakly than the rule; the project's own
   ``layout/lub.py`` measures it as a row (8.78 um against 20 um).
 
-- The line's peak on a fast rising supply (1.08 to 1.32 V in 100 ns, 39.1 mV) and on the
-  return from a dip to 1.0 V (57.4 mV) exceed the 20 mV of the own rows; both are the
+- The line's peak on a fast rising supply (1.08 to 1.32 V in 100 ns, 38.1 mV) and on the
+  return from a dip to 1.0 V (54.2 mV) exceed the 20 mV of the own rows; both are the
   supply rejection at 1 to 5 MHz.
 
 - The wake from a line at 0 V rises 22.6 mV above inp at ss_hot, fast, 1 nF, over the

@@ -121,35 +121,36 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 1.85
+     - 1.57
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 2.08
+     - 1.71
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 1.54
+     - 1.42
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 1.69
+     - 1.50
 
 The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
-levels) and the 60 low-power ones. It now lies within 4 % of the budget (an earlier CI run,
-before this version's bias retune, read 2.36, 2.58, 2.05 and 2.21 mV, 26 to 31 % above it).
+levels) and the 60 low-power ones. In the CI run of this version it lies 10 to 16 % below
+the budget; the run before the power-down devices read 1.85, 2.08, 1.54 and 1.69 mV, within
+4 % of it, and an earlier one, before the bias retune, 26 to 31 % above it.
 The extracted core draws one mismatch a finger (the mirror is 32 devices a side), so its
 samples are not the schematic's, and a sigma from 30 samples is itself uncertain by about
 13 %. The seeded draws change whenever devices are added to the netlist, so the samples of
-this run are not those of the earlier one; how much of the change is the draw and how much
-the lower bias currents was not separated. The worst of the fast-speed errors is now
--4.68 mV (ss_hot) and of the low-power errors -3.75 mV (ss_hot).
+this run are not those of the earlier ones; the power-down devices changed them again. The
+worst of the fast-speed errors is now -3.89 mV (ss_hot) and of the low-power errors
+-3.58 mV (ss_hot).
 
 The first circuit had a sigma of 5.9 mV because its mirror ran at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
@@ -438,51 +439,51 @@ blocks as schematics, every corner, both speeds, 200 pF and 1 nF):
      - Largest move below
      - Back within 1 mV after the last edge
    * - 0 V for 1 us, 100 ns edges
-     - 17.1 mV (ff_hot, fast, 1 nF)
-     - -421 mV
-     - 11.9 us (ss_cold, low power, 200 pF)
+     - 18.2 mV (ff_hot, fast, 1 nF)
+     - -422 mV (ff_hot, fast, 200 pF)
+     - 9.9 us (ss_cold, low power, 200 pF)
    * - 0 V for 20 us, 100 ns edges
-     - 14.8 mV (ff_hot, fast, 1 nF)
-     - -513 mV
-     - 12.3 us (ss_cold, low power, 200 pF)
+     - 16.6 mV (ss_hot, fast, 1 nF)
+     - -513 mV (ff_hot, low power, 200 pF)
+     - 10.0 us (ss_cold, low power, 200 pF)
    * - 0.7 V for 5 us, 100 ns edges
-     - 11.2 mV (ff_cold, fast, 1 nF)
-     - -109 mV (ss_hot, low power, 200 pF)
-     - 12.2 us (ss_cold, low power, 1 nF)
+     - 11.4 mV (ss_cold, fast, 200 pF)
+     - -69 mV (ff_hot, fast, 200 pF)
+     - 9.2 us (ss_cold, low power, 200 pF)
    * - 0.7 V for 1 us, 1 us edges
-     - 10.1 mV (ff_cold, fast, 1 nF)
-     - -107 mV (ss_hot, low power, 200 pF)
-     - 11.7 us (ss_cold, low power, 1 nF)
+     - 9.2 mV (ff_cold, fast, 1 nF)
+     - -67 mV (ff_hot, low power, 200 pF)
+     - 8.9 us (ss_cold, low power, 1 nF)
    * - 1.0 V for 5 us, 100 ns edges
-     - 57.4 mV (ff_hot, low power, 200 pF)
-     - -105 mV (ss_hot, low power, 200 pF)
-     - 8.3 us (ss_hot, low power, 1 nF)
+     - 54.2 mV (ff_hot, low power, 200 pF)
+     - -81 mV (ff_hot, fast, 200 pF)
+     - 6.0 us (ss_hot, low power, 200 pF)
    * - 1.32 to 1.08 V, 100 ns edge
-     - 5.0 mV (ss_cold, fast, 200 pF)
-     - -72 mV (ss_hot, fast, 200 pF)
+     - 7.5 mV (ss_cold, fast, 200 pF)
+     - -69 mV (ss_hot, fast, 200 pF)
      - 3.4 us (ss_hot, low power, 200 pF)
    * - 1.08 to 1.32 V, 100 ns edge
-     - 39.1 mV (ss_cold, low power, 200 pF)
-     - -4.5 mV
+     - 38.1 mV (ss_cold, low power, 200 pF)
+     - -8.4 mV (ss_cold, low power, 200 pF)
      - 8.3 us (ss_cold, low power, 200 pF)
    * - 1.32 to 1.08 V, 1 us edge
      - 0.1 mV
-     - -30 mV (ss_hot, low power, 1 nF)
-     - 5.1 us (ss_hot, low power, 200 pF)
+     - -28 mV (ss_hot, low power, 1 nF)
+     - 5.2 us (ss_hot, low power, 200 pF)
    * - 1.08 to 1.32 V, 1 us edge
-     - 17.0 mV (ff_hot, low power, 1 nF)
+     - 15.4 mV (ff_hot, low power, 1 nF)
      - -0.1 mV
      - 7.9 us (ss_cold, low power, 200 pF)
 
 
 A collapse to 0 V drains the line into the dead supply through the output PMOS, so the
 move below is lost charge that the restart returns, and no row bounds it. During a dip to
-0.7 V the line sags by up to 109 mV (ss_hot, low power, 200 pF): the supervisor trips only
+0.7 V the line sags by up to 69 mV (ff_hot, fast, 200 pF): the supervisor trips only
 once vdd has fallen below 0.84 to 1.02 V, and until then the stage drifts with the falling supply
 and the clamped vcp. The move below is printed and bounded by no row.
 
 A supply that rises by 0.24 V in 100 ns, or returns from 1.0 V to 1.32 V, still moves the
-line by up to 39.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 57.4 mV (the return
+line by up to 38.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 54.2 mV (the return
 from 1.0 V, ff_hot, low power, 200 pF). That is the buffer's supply rejection at 1 to 5 MHz, as low as
 10.1 dB at 200 pF in low-power speed, and it is linear: the peak scales with the step. Three
 further attempts were made on it. A second comparator that lifted vcp with a rising supply
@@ -495,7 +496,7 @@ the supply path at lower frequencies: the worst supply rejection fell from 12.4 
 at 200 pF and from 23.5 to 17.3 dB at 1 nF (ss_cold, low power, schematic), below the rows
 of 10 and 18 dB on the extracted core. The rows ``step_peak_rise`` and ``dip_peak_1v``
 stand in ``signoff/pending`` with their figures. A rising step with 1 us edges stays within
-17.0 mV.
+15.4 mV.
 
 Power-down
 ----------
@@ -600,6 +601,42 @@ the wake. It is not bounded by a row; the datasheet asks for ``pd`` to be held s
 through a supply dip. The 100 ns pulse with the line held is a case of the power_down
 bench (``pdcase`` 4).
 
+Figures from ``signoff run signoff/refbuf.toml`` of this version (extracted core, bias
+blocks as schematics). The supply current over the last 2 us of 10 us in power-down is at
+most 0.58 uA (ff_hot) and 30 nA at tt. The wake from a line at 0 V rises 22.6 mV above inp
+at ss_hot, fast, 1 nF, over the 20 mV of the own row: the output PMOS slews the line up
+0.6 V at about 600 uA and the loop overshoots at the end of the slew. A shorter assist
+window (17.4 mV on the schematic with two and three times less capacitance), a lower ratio
+of the copies (xnc 2.5u, 21.6 mV on the extracted core) and V2's iref part kept in during
+the window (17.3 against 17.5 mV on the schematic) did not bring it under; the row stands
+in ``signoff/pending``. The fall below the wake's value (18.4 mV) and the wake time from a
+held line (9.83 us) meet their rows with little margin, both at ss_cold, low power, 200 pF,
+where ``ready`` is slowest.
+
+.. list-table:: power_down bench, worst over every corner, both speeds, 200 pF and 1 nF
+   :header-rows: 1
+
+   * - Case
+     - Peak of out above inp
+     - Fall below the value at the wake
+     - Wake time to 0.6 mV
+   * - Line held, 10 us
+     - 8.3 mV (ff_cold, fast, 200 pF)
+     - 18.4 mV (ss_cold, low power, 200 pF)
+     - 9.83 us (ss_cold, low power, 200 pF)
+   * - Line set to 0.5 V
+     - 11.8 mV (ff_cold, fast, 1 nF)
+     - 4.8 mV (ff_hot, low power, 200 pF)
+     - 9.99 us (ss_cold, low power, 200 pF)
+   * - Line set to 0 V
+     - 22.6 mV (ss_hot, fast, 1 nF)
+     - 4.6 mV (ss_hot, fast, 200 pF)
+     - 12.58 us (ss_cold, low power, 200 pF)
+   * - Line held, 100 ns pulse
+     - 7.3 mV (ff_cold, fast, 200 pF)
+     - 17.1 mV (ss_cold, low power, 200 pF)
+     - 9.80 us (ss_cold, low power, 200 pF)
+
 The mode adds 27 transistors: 6 in bias_ref, 13 in bias_dist (the inverter, seven pulls,
 the filter's gate and the ``assist`` window) and 8 in amp_core, with 0.49 pF of cap_cmim for
 ``assist`` (324 um2) and 108 um2 more for the ``ready`` capacitor. The drawn amp_core grows
@@ -609,7 +646,7 @@ Layout
 ------
 
 ``layout/amp_core.py`` draws the core from the kit's PCells (PNG in
-``doc/amp_core_layout.png``, 146.8 x 115.7 um, 16 985 um2). The pair is split into two units a side in an
+``doc/amp_core_layout.png``, 148.6 x 122.3 um, 18 179 um2). The pair is split into two units a side in an
 ABBA row with dummies, the follower xm1r beside it. The mirror is 32 two-finger units in an
 alternating row with a dummy at each end, the PMOS cascodes ABAB BABA, the NMOS cascodes
 ABBA. CC1 and CC2 form a 3 x 5 array of equal units with two dummies whose plates are both
@@ -618,11 +655,21 @@ trunks on the left join the channels. The three small capacitors of the NMOS sid
 follower loop, the vcn bypass and out-to-V1) sit right of the NMOS rows. The supply
 cancellation xcs, the low-power damping xcd and its resistor xrd sit left of the CC array
 on the array's channel, so that their v1 and vdd tracks stay short; the damping switch
-xmsd and the power-up hold xmh end the first PMOS row, whose channel carries ``nk``,
-``range_slow`` and ``ready``. The output NMOS hold xh2 sits beside the diode xm12 in the
+xmsd sits near the end of the first PMOS row, whose channel carries ``nk``, ``range_slow``
+and ``ready``. The output NMOS hold xh2 sits beside the diode xm12 in the
 second NMOS row, whose channel gained the ``hold2`` track. The channel's ``vss`` track moved
 one place towards the row, so that the follower-loop capacitor xcx, which spans the two NMOS
 channels, still reaches both of its tracks.
+
+The power-down devices and the wake assist went into the existing rows. xvh follows xm7r
+in the first NMOS row, with its tracks ``nh`` and ``pdb`` inside ``x``. xnc, xen1 and xen2
+follow the output NMOS in the second NMOS row, which keeps ``v2`` short, and their tracks
+go inside ``vss``, since xcx spans the two channels with only 0.2 um to spare. In the first
+PMOS row xs13 sits beside xm13, and xcl and xpv sit with the V1 hold xmh right after xm9,
+so that the row's ``v1`` track ends there (31.6 against 54.5 um); the 20 um long xzp ends
+the row. ``z``, ``ready`` and ``assist`` have their own trunks. The extracted wiring on V1
+grew from 62.1 to 66.7 fF and on V2 from 35.9 to 43.2 fF, and ``z`` carries 46.1 fF (PEX
+of the drawn core against the signoff netlist, before xcs and xcd were widened).
 
 The kit's deck finds no error (its density and antenna rules are not run by signoff) and
 LVS matches (``signoff run signoff/amp_core.toml``). LU.b is also measured by
@@ -745,33 +792,35 @@ leaves saturation.
      - Rising step, model / transistors (us)
      - Falling step, model / transistors (us)
    * - tt
-     - 0.791 / 0.788
-     - 0.974 / 0.936
-     - 1.792 / 1.810
+     - 0.790 / 0.787
+     - 0.952 / 1.087
+     - 1.806 / 1.797
    * - ss_cold
-     - 0.661 / 0.658
-     - 1.628 / 1.598
-     - 2.250 / 2.360
+     - 0.660 / 0.658
+     - 1.662 / 1.631
+     - 2.288 / 2.394
    * - ss_hot
-     - 0.604 / 0.601
-     - 1.396 / 1.349
-     - 1.614 / 1.903
+     - 0.603 / 0.601
+     - 1.430 / 1.374
+     - 1.918 / 1.989
    * - ff_cold
-     - 1.054 / 1.050
-     - 0.894 / 0.909
-     - 1.540 / 1.535
+     - 1.053 / 1.048
+     - 0.912 / 0.924
+     - 1.548 / 1.532
    * - ff_hot
-     - 0.922 / 0.915
-     - 1.090 / 1.107
-     - 1.488 / 1.474
+     - 0.919 / 0.913
+     - 1.102 / 1.113
+     - 1.492 / 1.468
 
 The locked rows compare the gain-bandwidth (worse of inp 0.55 and 0.65 V) and the rising
-step: at most 0.74 % and 4.1 %. The falling step is printed as ``ts_fall_err_pct`` and
-judged by no row. It agrees within 4.7 % except at ss_hot (15.2 %), where the transistors'
-settling time is set by a late bump that just crosses the 0.1 % band (0.109 mV against
-0.100 mV in a scratch run) while the model's bump stays inside it. The model's V1 also
-overshoots the top of its swing there (333 against 310 mV, scratch run); the mirror output xm4 leaving
-saturation, which the model does not have, is the likely cause and was not confirmed.
+step: at most 0.75 % and 12.4 % in the CI run of this version. The falling step is printed
+as ``ts_fall_err_pct`` and judged by no row; it agrees within 4.4 %. At tt the transistors'
+rising step settles 0.15 us later than in the previous version (1.087 against 0.936 us,
+extracted core) while the model's did not move (0.952 us), which took the agreement there
+from 4.1 % to 12.4 %. The step moved with the power-down version of the core (the wake
+assist's devices on V1 and V2, the wider xcs and xcd and the redrawn wiring); which of them
+sets the late part of the step was not investigated in this step, and the model does not
+hold the new devices.
 
 Each parameter is an effective value at the operating point. Before vcp was a node of the
 model, the ground capacitance at e read about -0.3 pF at 1 MHz and -7.7 pF at 1 kHz: e moved

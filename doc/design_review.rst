@@ -340,7 +340,7 @@ run is named.
        filter, the PMOS cascodes stopped and the line rose +481 mV (ss_cold).
      - serious
      - The vcp clamp (E2). The step back up, and the return from a dip to 1.0 V, still move
-       the line by up to 39.1 and 57.4 mV: that is the buffer's supply rejection at 1 to 5 MHz,
+       the line by up to 38.1 and 54.2 mV: that is the buffer's supply rejection at 1 to 5 MHz,
        and three attempts on it are recorded in the design notes.
      - ``step_peak_fall`` (met); ``step_peak_rise`` and ``dip_peak_1v`` stand in
        ``signoff/pending`` with their figures.

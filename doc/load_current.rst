@@ -15,8 +15,8 @@ Measurement
 The tables below are from ``signoff sim`` runs of the ``load`` and ``loadstab`` benches made
 before the range switch's RC went into bias_dist and before the bias retune and the supply
 and power-up changes of the current version; they were not rerun. The worst figures of the
-current CI run are in the README and the datasheet (for example 119 and 64 uA of sink at
-ss_cold, and 49.9 degrees at the rated source current at ff_cold, fast, 1 nF).
+current CI run are in the README and the datasheet (for example 118 and 64 uA of sink at
+ss_cold, and 49.2 degrees at the rated source current at ff_cold, fast, 1 nF).
 
 The ``load`` bench holds two buffers at 1 nF, one sourcing and one sinking. Each load is a
 current source at the load node, behind the 0.2 ohm wire, that rises in 20 us to 1/400 of its

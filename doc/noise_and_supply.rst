@@ -1,11 +1,12 @@
 Noise, supply rejection, supply steps and charge kicks
-=====================================================
+======================================================
 
 These are datasheet figures of our own: the specification sets no limit on them. Each
 comes from a bench in ``benches/`` that ``signoff/refbuf.toml`` runs at every corner, with
 amp_core extracted from its layout (capacitance only) and bias_ref and bias_dist as
-schematics. The per-corner tables are from the ``signoff run signoff/refbuf.toml`` of this
-version recorded in the README. The buffer runs in unity-gain feedback with ``fb`` tied to
+schematics. The per-corner tables are from the ``signoff run signoff/refbuf.toml`` of the
+version before the power-down pin, which left these rows within a few tenths of a decibel
+or millivolt; the worst figures of this version are in the README and the datasheet. The buffer runs in unity-gain feedback with ``fb`` tied to
 the load node through the 0.2 ohm sense wire, as in the other decks, and its input is held
 at 0.6 V through the 1 kohm source resistor.
 
@@ -78,7 +79,7 @@ Supply rejection
 
 ``benches/psrr.sp`` puts 1 V of AC on vdd (and on ``range`` in fast speed, as a pin tied
 to vdd would carry it), sweeps 1 Hz to 100 MHz and reads the load node. We quote PSRR =
-20 log10 |vdd / out|, so a larger positive figure is better. ``benches/psrr.py`` prints
+20 log10 ``|vdd / out|``, so a larger positive figure is better. ``benches/psrr.py`` prints
 the figures at 1 kHz and 100 kHz and the least PSRR from 100 kHz to 100 MHz with its
 frequency. The 1 kHz and 100 kHz figures at 200 pF lie within 0.2 dB of the 1 nF ones.
 

@@ -186,10 +186,10 @@ at its fast-speed level, and the charge on the damping capacitor moved the line 
 0.5u/0.5u PMOS whose gate is the range switch's filtered gate pulls it up, and a 0.3u/16u
 NMOS sink of 1/27 of the vbn diode's current (0.17 uA, in fast speed only) pulls it down
 into 0.2 pF. It rises early in the fade to fast speed and falls late in the fade back, so
-the switch closes when V1 is already near its low-power level. The CI run of this version
-gives, worst over both loads:
+the switch closes when V1 is already near its low-power level. The CI run of the version
+before the power-down pin gives, worst over both loads:
 
-.. list-table:: Range change with range_slow (range bench, CI run, extracted core)
+.. list-table:: Range change with range_slow (range bench, CI run before the power-down pin, extracted core)
    :header-rows: 1
 
    * - Corner

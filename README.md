@@ -41,76 +41,84 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | Row | Condition | Worst figure | Where | Limit | Bench |
 |---|---|---|---|---|---|
 | Tracking error (func_tt) | 0.55, 0.60, 0.65 V, both speeds | -0.36 mV | tt, fast | within 10 mV | track |
-| Tracking error (func) | same, every corner | -1.27 mV | ff_hot, fast | within 10 mV | track |
-| Gain-bandwidth, fast | 1 nF, inp 0.55 and 0.65 V | 0.602 MHz | ss_hot | at least 0.5 MHz | stab |
+| Tracking error (func) | same, every corner | -1.40 mV | ff_hot, fast | within 10 mV | track |
+| Gain-bandwidth, fast | 1 nF, inp 0.55 and 0.65 V | 0.601 MHz | ss_hot | at least 0.5 MHz | stab |
 | Gain-bandwidth, low power | 1 nF | 0.284 MHz | ss_hot | at least 0.12 MHz | stab |
-| Phase margin | both speeds, 200 pF to 1 nF | 65.7 deg | ff_hot, fast, 1 nF | at least 45 deg | stab |
-| Gain margin | both speeds, 200 pF to 1 nF | 16.9 dB | ff_cold, fast, 1 nF | at least 10 dB | stab |
-| Phase margin at 3 nF (stretch) | fast | 45.0 deg | ff_hot | at least 30 deg | stab |
-| Settling to 0.1 %, rising step | fast, 1 nF | 1.60 us | ss_cold | at most 6 us | settle |
-| Settling to 0.1 %, falling step (own) | fast, 1 nF | 2.36 us | ss_cold | at most 6 us | settle |
+| Phase margin | both speeds, 200 pF to 1 nF | 65.1 deg | ff_hot, fast, 1 nF | at least 45 deg | stab |
+| Gain margin | both speeds, 200 pF to 1 nF | 16.7 dB | ff_cold, fast, 1 nF | at least 10 dB | stab |
+| Phase margin at 3 nF (stretch) | fast | 44.1 deg | ff_hot | at least 30 deg | stab |
+| Settling to 0.1 %, rising step | fast, 1 nF | 1.63 us | ss_cold | at most 6 us | settle |
+| Settling to 0.1 %, falling step (own) | fast, 1 nF | 2.39 us | ss_cold | at most 6 us | settle |
 | Supply current, fast | tt, reference included | 119.8 uA | tt | at most 500 uA | idd |
-| Supply current, low power | tt, reference included | 69.2 uA | tt | at most 140 uA | idd |
-| Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 13.3 us | ss_cold, low power, 1 us | at most 50 us | startup |
-| Phase margin under mismatch | 30 samples, fast, 1 nF | 68.8 deg | ss_hot | at least 40 deg | stab |
-| Offset under mismatch | 30 samples, fast, 1 nF | -6.01 mV (sigma 2.11 mV) | ss_hot | within 10 mV | track |
-| Model gain-bandwidth against the transistors | fast, 1 nF | 0.74 % | ff_hot | at most 15 % | model |
-| Model settling time against the transistors | rising 0.1 V step, fast, 1 nF | 4.08 % | tt | at most 15 % | model |
-| Offset under mismatch, low power (own) | 30 samples | -4.90 mV (sigma 1.75 mV) | ss_hot | within 10 mV | offset |
-| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.1 % | ff_hot, low power, 1 nF | at most 25 % | kick |
-| Ringing after a 1 pC kick (own) | same | 1.1e-5 | ff_hot, fast, 1 nF | at most 0.1 | kick |
-| Loop gain at 10 Hz (own) | same | 81.5 dB | ss_hot | at least 75 dB | stab |
-| Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 4.73 mV | ss_hot | at least 0 mV | headroom |
+| Supply current, low power | tt, reference included | 69.1 uA | tt | at most 140 uA | idd |
+| Start-up time after the ramp | 1 us and 1 ms ramps, both speeds | 12.3 us | ss_cold, low power, 1 us | at most 50 us | startup |
+| Phase margin under mismatch | 30 samples, fast, 1 nF | 69.1 deg | ss_hot | at least 40 deg | stab |
+| Offset under mismatch | 30 samples, fast, 1 nF | -3.89 mV (sigma 1.71 mV) | ss_hot | within 10 mV | track |
+| Model gain-bandwidth against the transistors | fast, 1 nF | 0.75 % | ff_hot | at most 15 % | model |
+| Model settling time against the transistors | rising 0.1 V step, fast, 1 nF | 12.5 % | tt | at most 15 % | model |
+| Offset under mismatch, low power (own) | 30 samples | -3.58 mV (sigma 1.50 mV) | ss_hot | within 10 mV | offset |
+| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.5 % | ff_hot, low power, 1 nF | at most 25 % | kick |
+| Ringing after a 1 pC kick (own) | same | 1.0e-5 | ff_hot, fast, 1 nF | at most 0.1 | kick |
+| Loop gain at 10 Hz (own) | same | 81.8 dB | ss_hot | at least 75 dB | stab |
+| Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 4.78 mV | ss_hot | at least 0 mV | headroom |
 | gmC over gm1 (own) | same | 4.26 | ss_cold, low power | at least 2.5 | hcfc |
-| (gmC1/CC1)/(gmC2/CC2) (own) | same | 0.957 to 1.152 | ss_cold | 0.8 to 1.25 | hcfc |
-| Reference current (own) | bias_ref alone | 2.85 to 5.82 uA | ss_cold, ff_hot | 2 to 10 uA | bias_ref |
+| (gmC1/CC1)/(gmC2/CC2) (own) | same | 0.936 to 1.147 | ff_cold, ss_cold | 0.8 to 1.25 | hcfc |
+| Reference current (own) | bias_ref alone | 2.85 to 5.81 uA | ss_cold, ff_hot | 2 to 10 uA | bias_ref |
 | amp_core alone, output minus input (own) | fast-speed bias from the bench | -0.91 mV | ff_hot | within 10 mV | core |
-| Excursion on a range change (own) | both directions, 200 pF and 1 nF | -4.19 mV | ff_hot, 1 nF | within 5 mV | range |
-| Recovery to 0.6 mV after a range change (own) | same | 14.6 us | ss_hot, 200 pF | at most 20 us | range |
-| DC source current for a 1 mV move (own) | fast / low power | 202 / 135 uA | ss_hot | at least 160 / 100 uA | load |
-| DC sink current for a 1 mV move (own) | fast / low power | 119 / 64 uA | ss_cold | at least 100 / 50 uA | load |
-| Error at the rated source / sink current (own) | 80/50 uA fast, 50/25 uA low power | -1.37 / -1.20 mV | ff_hot, fast, 200 pF | within 10 mV | loadstab |
-| Phase margin at the rated current (own) | source / sink | 49.9 / 62.7 deg | ff_cold, fast, 1 nF | at least 45 deg | loadstab |
-| Gain margin at the rated current (own) | source / sink | 17.7 / 17.1 dB | ff_cold, fast | at least 10 dB | loadstab |
+| Excursion on a range change (own) | both directions, 200 pF and 1 nF | -4.32 mV | ff_hot, 1 nF | within 5 mV | range |
+| Recovery to 0.6 mV after a range change (own) | same | 14.7 us | ss_hot, 200 pF | at most 20 us | range |
+| DC source current for a 1 mV move (own) | fast / low power | 202 / 131 uA | ss_hot | at least 160 / 100 uA | load |
+| DC sink current for a 1 mV move (own) | fast / low power | 118 / 64 uA | ss_cold | at least 100 / 50 uA | load |
+| Error at the rated source / sink current (own) | 80/50 uA fast, 50/25 uA low power | -1.50 / -1.32 mV | ff_hot, fast, 1 nF | within 10 mV | loadstab |
+| Phase margin at the rated current (own) | source / sink | 49.2 / 61.8 deg | ff_cold / ff_hot, fast, 1 nF | at least 45 deg | loadstab |
+| Gain margin at the rated current (own) | source / sink | 17.5 / 16.9 dB | tt / ff_cold, fast, 1 nF | at least 10 dB | loadstab |
 | Output noise at 1 kHz (own) | 200 pF and 1 nF, small-signal estimate | 724 nV/rtHz | ff_hot, fast | at most 1000 nV/rtHz | noise |
-| Output noise, 1 Hz to 10 MHz (own) | same; a 10-bit budget (datasheet) | 255 uV | ff_hot, fast, 200 pF | at most 290 uV | noise |
-| Supply rejection at 1 kHz / 100 kHz (own) | both speeds, 200 pF and 1 nF | 57.2 / 22.9 dB | ss_hot, low power | at least 46 / 12 dB | psrr |
-| Least supply rejection, 100 kHz to 100 MHz, 1 nF (own) | both speeds | 19.3 dB at 1.9 MHz | ff_hot, fast | at least 18 dB | psrr |
-| Least supply rejection, 100 kHz to 100 MHz, 200 pF (own) | both speeds | 10.1 dB at 4.2 MHz | ss_cold, low power | at least 10 dB | psrr |
-| Line's move on a 20 mV supply step, 100 ns edges (own) | up and down, both speeds, 200 pF and 1 nF | 2.75 mV | ss_cold, low power, 200 pF | within 3 mV | supply_step |
-| Recovery to 0.6 mV after the supply step (own) | same | 2.47 us | ss_hot, low power | at most 3 us | supply_step |
-| Peak of out above inp at power-up, 1 nF (own) | 1 us and 1 ms ramps, both speeds | 8.85 mV | ff_cold, low power, 1 us | at most 20 mV | startup |
-| Peak of out above inp at power-up, 200 pF (own) | same | 1.98 mV | ff_cold, low power, 1 us | at most 20 mV | startup |
+| Output noise, 1 Hz to 10 MHz (own) | same; a 10-bit budget (datasheet) | 257 uV | ff_hot, fast, 200 pF | at most 290 uV | noise |
+| Supply rejection at 1 kHz / 100 kHz (own) | both speeds, 200 pF and 1 nF | 57.9 / 24.0 dB | ss_hot, low power | at least 46 / 12 dB | psrr |
+| Least supply rejection, 100 kHz to 100 MHz, 1 nF (own) | both speeds | 20.8 dB at 1.9 MHz | ff_hot, fast | at least 18 dB | psrr |
+| Least supply rejection, 100 kHz to 100 MHz, 200 pF (own) | both speeds | 10.09 dB at 4.2 MHz | ss_cold, low power | at least 10 dB | psrr |
+| Line's move on a 20 mV supply step, 100 ns edges (own) | up and down, both speeds, 200 pF and 1 nF | 2.57 mV | ss_cold, low power, 200 pF | within 3 mV | supply_step |
+| Recovery to 0.6 mV after the supply step (own) | same | 2.43 us | ss_hot, low power | at most 3 us | supply_step |
+| Peak of out above inp at power-up, 1 nF (own) | 1 us and 1 ms ramps, both speeds | 15.8 mV | ss_hot, low power, 1 us | at most 20 mV | startup |
+| Peak of out above inp at power-up, 200 pF (own) | same | 5.40 mV | ss_cold, low power, 1 us | at most 20 mV | startup |
 | Mean shift under 1 pC kicks every 100 ns (own) | both speeds, 200 pF and 1 nF | -21.3 uV | ss_hot, low power, 1 nF | within 35 uV | burst |
-| Ripple under the kicks (own) | 1 nF / 200 pF | 0.94 / 8.34 mV | ff_cold / ss_cold, fast | at most 1.3 / 10 mV | burst |
-| Recovery after the kicks (own) | 200 pF and 1 nF | 0.682 us | ss_hot, low power, 1 nF | at most 0.7 us | burst |
+| Ripple under the kicks (own) | 1 nF / 200 pF | 0.94 / 8.22 mV | ff_cold / ss_cold, fast | at most 1.3 / 10 mV | burst |
+| Recovery after the kicks (own) | 200 pF and 1 nF | 0.699 us | ss_hot, low power, 1 nF | at most 0.7 us | burst |
 | rppd noise over an ordinary resistor's (own) | bare resistors | 1.000 | every corner | 0.9 to 1.1 | rppd_noise |
 | LU.b, largest distance to a tie (own) | drawn core | 8.78 um | | at most 20 um | lub_amp_core |
-| Peak above the line's level, dips to 0 V and 0.7 V (own) | 1 and 20 us at 0 V, 1 and 5 us at 0.7 V, both speeds, 200 pF and 1 nF | 17.1 mV | ff_hot, fast, 1 nF | at most 20 mV | dip |
-| Peak above the line's level, dip to 1.0 V for 5 us (own) | same | 57.4 mV, not met | ff_hot, low power, 200 pF | at most 20 mV | dip |
-| Peak above the line's level, step 1.32 to 1.08 V (own) | 100 ns and 1 us edges | 5.0 mV | ss_cold, fast, 200 pF | at most 20 mV | dip |
-| Peak above the line's level, step 1.08 to 1.32 V (own) | same | 39.1 mV, not met | ss_cold, low power, 200 pF | at most 20 mV | dip |
-| Back within 1 mV after the last supply edge (own) | every dip and step | 12.3 us | ss_cold, low power, 200 pF | at most 20 us | dip |
+| Peak above the line's level, dips to 0 V and 0.7 V (own) | 1 and 20 us at 0 V, 1 and 5 us at 0.7 V, both speeds, 200 pF and 1 nF | 18.2 mV | ff_hot, fast, 1 nF | at most 20 mV | dip |
+| Peak above the line's level, dip to 1.0 V for 5 us (own) | same | 54.2 mV, not met | ff_hot, low power, 200 pF | at most 20 mV | dip |
+| Peak above the line's level, step 1.32 to 1.08 V (own) | 100 ns and 1 us edges | 7.5 mV | ss_cold, fast, 200 pF | at most 20 mV | dip |
+| Peak above the line's level, step 1.08 to 1.32 V (own) | same | 38.1 mV, not met | ss_cold, low power, 200 pF | at most 20 mV | dip |
+| Back within 1 mV after the last supply edge (own) | every dip and step | 10.0 us | ss_cold, low power, 200 pF | at most 20 us | dip |
+| Supply current in power-down (own) | last 2 us of 10 us in power-down, both speeds, 200 pF and 1 nF | 0.58 uA (30 nA at tt) | ff_hot | at most 1 uA | power_down |
+| Peak of out above inp after the wake (own) | line held, at 0.5 V, at 0 V, after a 100 ns pulse | 22.6 mV, not met | ss_hot, fast, 1 nF, line at 0 V | at most 20 mV | power_down |
+| Fall of out below its value at the wake (own) | same | 18.4 mV | ss_cold, low power, 200 pF, line held | at most 20 mV | power_down |
+| Wake time to 0.6 mV, line held (own) | both speeds, 200 pF and 1 nF | 9.83 us | ss_cold, low power, 200 pF | at most 10 us | power_down |
+| Wake time to 0.6 mV, line at 0.5 V or 0 V (own) | same | 12.6 us | ss_cold, low power, 200 pF | at most 50 us | power_down |
 
-amp_core (146.8 x 115.7 um, 16 985 um2) passes the kit's DRC deck with no error and matches
+amp_core (148.6 x 122.3 um, 18 179 um2) passes the kit's DRC deck with no error and matches
 its schematic in LVS (`signoff run signoff/amp_core.toml`, SIGNOFF PASS). `signoff run
 signoff/refbuf.toml` ends in SIGNOFF OPEN: every row of the specification is met, and every
-row of our own except two, which stand in `signoff/pending` with their figures and attempts:
-the line's peak on a supply that rises 0.24 V in 100 ns (39.1 mV) and on the return from a
-dip to 1.0 V (57.4 mV), both against 20 mV. Both are the buffer's supply rejection at 1 to
-5 MHz (design notes, Supply dips and supply steps). `signoff/pending` also holds the
-`tool:` row on the kit deck's LU.b, which is weaker than the rule (the own row
-`lub_amp_core` measures it), and the headroom row at one crossing outside the lock's
-corners (design notes, Crossings).
+row of our own except three, which stand in `signoff/pending` with their figures and
+attempts: the line's peak on a supply that rises 0.24 V in 100 ns (38.1 mV) and on the
+return from a dip to 1.0 V (54.2 mV), both against 20 mV, which are the buffer's supply
+rejection at 1 to 5 MHz (design notes, Supply dips and supply steps), and the wake from
+power-down with the line at 0 V, which rises 22.6 mV above the input at ss_hot, fast, 1 nF
+(design notes, Power-down). `signoff/pending` also holds the `tool:` row on the kit deck's
+LU.b, which is weaker than the rule (the own row `lub_amp_core` measures it), and the
+headroom row at one crossing outside the lock's corners (design notes, Crossings).
 
-For a chip team: the line tolerates a supply ripple of up to 5.7 mV (1 nF) or 1.9 mV
+For a chip team: the line tolerates a supply ripple of up to 6.5 mV (1 nF) or 1.9 mV
 (200 pF) at any frequency from 100 kHz to 100 MHz within 0.6 mV, and moves by at most
-2.75 mV on a 20 mV supply step with 100 ns edges. Power-up was shown with 1 us and 1 ms
-supply ramps from 0 V with the input present: out rises no more than 8.85 mV above inp.
-After a dip of the supply to 0 V or 0.7 V the line rises no more than 17.1 mV above its
-level and is back within 1 mV within 12.3 us; a fast rising supply is the exception above.
-The noise serves a 10-bit converter with a 1.2 V differential full scale (datasheet, Noise
-budget).
+2.57 mV on a 20 mV supply step with 100 ns edges. Power-up was shown with 1 us and 1 ms
+supply ramps from 0 V with the input present: out rises no more than 15.8 mV above inp.
+After a dip of the supply to 0 V or 0.7 V the line rises no more than 18.2 mV above its
+level and is back within 1 mV within 10.0 us; a fast rising supply is the exception above.
+With `pd` high the buffer draws at most 0.58 uA (30 nA at tt) and leaves the line on its
+decoupling capacitor; from a held line it is back within 0.6 mV within 9.83 us of the wake,
+and the line falls no more than 18.4 mV below its value at the wake. The noise serves a
+10-bit converter with a 1.2 V differential full scale (datasheet, Noise budget).
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, every row
 with its corner, the model against the transistors at each corner, the long records through
@@ -138,14 +146,15 @@ installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_R
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-`signoff run signoff/refbuf.toml` of this version, on 8 cores on 2026-12-25, made 842 runs
-(the model bench once at each corner and the 180 dip runs among them) in 924 s. The slowest
-single runs, timed from the first to the last file that each wrote, were the model bench at
-ss_cold (203 s) and at the other corners (113 s to 156 s), then the `settle`, `burst` and
-`kick` decks (about 35 s each). The dip runs took at most 7 s each. The whole CI run
-(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25) took 961 s: the 390
-tests of `tests/` 39 s, `signoff run signoff/amp_core.toml` about 10 s and `signoff run
-signoff/refbuf.toml` 903 s for the rows and 7 s for the faults, with the figures above.
+`signoff run signoff/refbuf.toml` of this version, on 8 cores on 2026-12-25, made 922 runs
+(the model bench once at each corner, the 180 dip runs and the 80 power_down runs among
+them) in 969 s. The slowest single runs, timed from the first to the last file that each
+wrote, were the model bench at ss_cold (300 s) and at the other corners (under 160 s), then
+the `burst`, `settle`, `loadstab` and `startup` decks (27 to 40 s each); the kick decks took
+up to 23 s, the power_down runs at most 8 s each. The whole CI run (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-25) took 1095 s: the 424 tests of `tests/` 47 s,
+`signoff run signoff/amp_core.toml` about 10 s and `signoff run signoff/refbuf.toml` 969 s
+for the rows and 65 s for the faults, with the figures above.
 
 ## Layout of the project
 
