@@ -523,6 +523,11 @@ at the wake.
   cascodes ran as switches that put CC1 onto V1, and the loop took 7.8 us to settle at tt
   (power_down bench, schematic, first version). Pulled to vdd it would cut the cascodes off
   (P2). The node leaks only through junctions, the NMOS ones toward vss, the safe side.
+- Two nodes are left to their own devices. ``range_slow`` keeps its pull-up (fast speed)
+  or floats with its sink off (low power); it drives only the damping switch, whose branch
+  has no DC path, and at the wake its sink pulls it low within about a microsecond, before
+  ``ready``. The comparator's ``kd`` and ``clo`` float up with their tail off, and the clamp
+  they drive is off while ``ready`` is low.
 - vcn keeps its charge as well. In amp_core xvh opens the replica string below xm7r in
   power-down, so the 1.25 pF has no path to discharge. Discharged to vss in power-down, vcn
   came back after ``ready`` at the wake, the NMOS cascodes were short, V1 fell, and the line
