@@ -525,8 +525,8 @@ at the wake.
   (P2). The node leaks only through junctions, the NMOS ones toward vss, the safe side.
 - Two nodes are left to their own devices. ``range_slow`` keeps its pull-up (fast speed)
   or floats with its sink off (low power); it drives only the damping switch, whose branch
-  has no DC path, and at the wake its sink pulls it low within about a microsecond, before
-  ``ready``. The comparator's ``kd`` and ``clo`` float up with their tail off, and the clamp
+  has no DC path, and at the wake its sink pulls it low again once vbn is back (0.2 pF at up
+  to 0.17 uA, about 1.5 us from the sizes; not measured). The comparator's ``kd`` and ``clo`` float up with their tail off, and the clamp
   they drive is off while ``ready`` is low.
 - vcn keeps its charge as well. In amp_core xvh opens the replica string below xm7r in
   power-down, so the 1.25 pF has no path to discharge. Discharged to vss in power-down, vcn
