@@ -148,13 +148,14 @@ everything that failed is on the pending list.
 
 `signoff run signoff/refbuf.toml` of this version, on 8 cores on 2026-12-25, made 922 runs
 (the model bench once at each corner, the 180 dip runs and the 80 power_down runs among
-them) in 969 s. The slowest single runs, timed from the first to the last file that each
+them) in 998 s. The slowest single runs, timed from the first to the last file that each
 wrote, were the model bench at ss_cold (300 s) and at the other corners (under 160 s), then
 the `burst`, `settle`, `loadstab` and `startup` decks (27 to 40 s each); the kick decks took
 up to 23 s, the power_down runs at most 8 s each. The whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-25) took 1095 s: the 424 tests of `tests/` 47 s,
-`signoff run signoff/amp_core.toml` about 10 s and `signoff run signoff/refbuf.toml` 969 s
-for the rows and 65 s for the faults, with the figures above.
+clone with an empty HOME, 8 cores, 2026-12-25) took 1124 s: the 424 tests of `tests/` 46 s,
+`signoff run signoff/amp_core.toml` about 10 s and `signoff run signoff/refbuf.toml` 998 s
+for the rows and 67 s for the faults, with the figures above. An earlier run of the same
+circuit took 1095 s.
 
 ## Layout of the project
 
