@@ -73,9 +73,10 @@ xcn  vcn  vss cap_cmim w=28.9u l=28.9u
 * string: xm7r at half the cascodes' density, the resistor sets the pair's drain-source voltage
 xmrs vcn  vb2   vdd vdd sg13_lv_pmos w=0.47u l=2u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xm7r vcn  vcn   nh  vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2u/0.13u opens the string in power-down, so the 1.25 pF keeps vcn. Discharged, vcn came back
-* after ready at a wake, and with the NMOS cascodes short V1 fell and the line overshot by
-* up to 30 mV (ss_cold, fast, 1 nF, from 0.5 V). A few millivolts of drop in the running string.
+* 2u/0.13u, wide and short for a small drop in the running string, opens the string in
+* power-down, so the 1.25 pF keeps vcn. Discharged, vcn came back after ready at a wake, and
+* with the NMOS cascodes short V1 fell and the line overshot by up to 30 mV (ss_cold, fast,
+* 1 nF, from 0.5 V, power_down bench, schematic).
 xvh  nh   pdb   nr  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2u/2u copies iref into the resistor alone, so its drop does not move with range
 xmrp nr   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -91,8 +92,8 @@ xm11 v2   n9    vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * V2 source: 0.6u/2u from iref holds part of the output current in low-power speed,
 * 3.8u/2u from the master scales the rest, so V1 rises with stage 1 at low power
 xm13 v2   vbp   s13 vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 4u/0.13u takes the iref part out while assist is high, so that V2 released with V1 high
-* overshoots less (see wake assist below). A couple of millivolts of drop once closed.
+* 4u/0.13u, wide and short for a small drop once closed, takes the iref part out while assist
+* is high, so that V2 released with V1 high overshoots less (see wake assist below).
 xs13 s13  assist vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm14 v2   vb2   vdd vdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u pd=8.28u
 * Output NMOS hold: while hold2 is high, 1u/0.5u pulls V2 to vss against its sources, so the
@@ -130,21 +131,25 @@ xmon out  v2    vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u
 * After a wake from a held line the loop has no reason to pull V1 off the supply, so when V2
 * is released the output NMOS sinks up to four times its idle current with the PMOS off, and
 * stage 1 moves V1 only as fast as the line's error drives it (125 mV lost at tt, fast,
-* 200 pF). While ready and assist are both high, a copy of each output device is compared at
-* z, and xpv pulls V1 down whenever the NMOS copy wins, which keeps the PMOS within about
-* 0.8 of the NMOS. At idle the PMOS carries as much as the NMOS, so z stays high, and the
-* window closes without a step.
+* 200 pF, power_down bench, schematic). While ready and assist are both high, a copy of each
+* output device is compared at z, and xpv pulls V1 down whenever the NMOS copy wins, which
+* brings the PMOS in with the NMOS. At idle the two carry the same current, z stays high,
+* and the window closes without a step.
 * 5.6u/0.3u, one finger of the output PMOS
 xcl  z    v1    vdd vdd sg13_lv_pmos w=5.6u l=0.3u ng=1 as=1.9p ad=1.9p ps=11.88u pd=11.88u
-* 2.8u/0.5u, half a finger of the output NMOS, so the copies compare at 0.8 (tt). 1u, like the
-* V2 diode, tracked the output NMOS 29 to 56 times over the corners through its narrow width.
+* 2.8u/0.5u, half a finger of the output NMOS, the widest copy that leaves z high at idle at
+* every corner (3.1u acted at idle at ff_hot, low power, power_down bench, schematic). 1u, like
+* the V2 diode, tracked the output NMOS 29 to 56 times over the corners through its narrow
+* width (operating points of the schematic).
 xnc  z    v2    za  vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+* 0.5u/0.13u enables, short against the copy's 0.5 um
 xen1 za   ready zb  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xen2 zb   assist vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.15u/20u keeps z high while the window is shut and V1 sits at vdd
 xzp  z    vss   vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 3u/0.13u follower. An NMOS pull-down driven through an inverter took V1 far past its
-* balance and sent the line up by 120 mV (ss_cold, fast, 200 pF).
+* 3u/0.13u follower; 1u left a held line falling 21.6 mV at ss_cold, low power, 200 pF
+* (extracted core, before xcs and xcd were widened). An NMOS pull-down driven through an inverter took V1 far past its
+* balance and sent the line up by 120 mV (ss_cold, fast, 200 pF, power_down bench, schematic).
 xpv  vss  z     v1  vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 .ends

@@ -76,7 +76,7 @@ xmcn  vcpd   vtail vss vss sg13_lv_nmos w=2.68u l=2u ng=1 as=0.911p ad=0.911p ps
 * 2 Mohm of rhigh in twelve 50 um stripes and 0.75 pF, 1.5 us
 xrcf  vcpd   vcpf  vss rhigh w=0.5u l=50u b=11
 xccf  vcp    vss   cap_cmim w=22.4u l=22.4u
-* 0.3u/0.5u transmission gate, tens of kohm against the 2 Mohm, opens in power-down
+* 0.3u/0.5u transmission gate, small against the 2 Mohm, opens in power-down
 xcfn  vcpf   pdb   vcp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcfp  vcpf   pd    vcp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -173,8 +173,10 @@ xq2   hold2 vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=
 xcq   hold2 vss   cap_cmim w=9u l=9u
 
 * wake assist window
-* assist follows hold2 four times slower, so amp_core's wake assist acts from the release of
-* V1 until about 3 us after it (tt). It is high through power-down and every hold.
+* assist falls like hold2 on four times its capacitance, so amp_core's wake assist acts from
+* the release of V1 until some microseconds after it. It is high through power-down and every
+* hold. 1.5 and 2 times hold2's capacitance let a held line fall 44 and 21 mV at ss_cold,
+* low power, 200 pF (power_down bench, schematic).
 * 0.3u/0.5u pull-up and 0.3u/20u sink of 0.03 iref as for hold2, 0.49 pF
 xq3p  assist ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xq3n  assist vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -184,8 +186,8 @@ xc3   assist vss   cap_cmim w=18u l=18u
 * Every bias root is pulled to the rail that turns its copies off, and ready is cleared at
 * once, so that both output devices are held before the bias collapses. vcp keeps its charge
 * behind the filter's gate: pulled to vss it came back through the 1.5 us filter, ran the
-* PMOS cascodes as switches, and put CC1 on V1, and the wake took 7.8 us at tt. Its node
-* leaks only through junctions, the NMOS ones toward vss, the safe side.
+* PMOS cascodes as switches, and put CC1 on V1, and the wake took 7.8 us at tt (power_down
+* bench, schematic). Its node leaks only through junctions.
 * 0.5u/0.13u and 0.3u/0.13u, the range inverter's sizes
 xpdp  pdb    pd     vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdn  pdb    pd     vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -45,9 +45,9 @@ xn_kick  pgate start vss     vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p
 * power-down
 * ngate and ngc to vss and pgate to vdd take the loop to its zero-current state. Left to its
 * diode, pgate settled where the PMOS carried the wide NMOS units' leakage, and the two copies
-* of it tripled that (0.9 uA at ff_hot, operating point in power-down). start is held low so
+* of it tripled that (0.9 uA at ff_hot, operating point of the schematic in power-down). start is held low so
 * that the kick does not pull pgate against the pull-up.
-* 0.3u/0.5u, strong against the 5 uA branches within nanoseconds
+* 0.3u/0.5u, strong against the 5 uA branches
 xn_pdg   ngate pd    vss     vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn_pdc   ngc   pd    vss     vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn_pds   start pd    vss     vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -448,7 +448,7 @@ For a chip team:
 
 - Hold ``range`` steady from before ``pd`` falls until the wake is over; select the speed
   before the wake, not during it. A change of ``range`` during the wake settled in a
-  scratch run (15.0 mV peak above inp), but no row bounds it.
+  scratch run of the schematic (15.0 mV peak above inp), but no row bounds it.
 - Do not raise ``pd`` during a supply dip. With ``pd`` raised during a dip to 0.7 V and
   released after the supply's return, the line rose 53.4 mV above inp at ss_cold, fast,
   200 pF (scratch run, schematic), because vcp kept its low value from the dip through

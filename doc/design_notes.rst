@@ -522,7 +522,8 @@ at the wake.
   Pulled to vss instead, vcp came back through the 1.5 us filter at the wake, the PMOS
   cascodes ran as switches that put CC1 onto V1, and the loop took 7.8 us to settle at tt
   (power_down bench, schematic, first version). Pulled to vdd it would cut the cascodes off
-  (P2). The node leaks only through junctions, the NMOS ones toward vss, the safe side.
+  (P2). The node leaks only through junctions; how far it drifts in a sleep of seconds was
+  not run.
 - Two nodes are left to their own devices. ``range_slow`` keeps its pull-up (fast speed)
   or floats with its sink off (low power); it drives only the damping switch, whose branch
   has no DC path, and at the wake its sink pulls it low again once vbn is back (0.2 pF at up
