@@ -991,3 +991,7 @@ Design failures met in this version
   32 um, smaller assist copies and a 1 um xpv left it within 0.03 dB. xcs grew to 0.88 pF and
   xcd to 0.33 pF (10.10 dB); 0.34 pF of xcd gave 10.22 dB but a burst recovery of 0.704 us at
   ss_hot, low power, 1 nF (burst bench, extracted core).
+- The first CI run of this version took 20 min 15 s on a clean clone, over the 20 minutes
+  allowed: the power_down bench added 80 runs and the kick deck ran at a 5 ns step. The kick
+  deck now runs at 10 ns (above), the dip and power_down records end 20 us after the last
+  edge, and CI takes about 18.7 minutes (README).
