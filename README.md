@@ -57,7 +57,7 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | Model gain-bandwidth against the transistors | fast, 1 nF | 0.75 % | ff_hot | at most 15 % | model |
 | Model settling time against the transistors | rising 0.1 V step, fast, 1 nF | 12.5 % | tt | at most 15 % | model |
 | Offset under mismatch, low power (own) | 30 samples | -3.58 mV (sigma 1.50 mV) | ss_hot | within 10 mV | offset |
-| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.5 % | ff_hot, low power, 1 nF | at most 25 % | kick |
+| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.5 % | ff_hot, low power, 1 nF | at most 25 % | loadstep |
 | Ringing after a 1 pC kick (own) | same | 1.0e-5 | ff_hot, fast, 1 nF | at most 0.1 | kick |
 | Loop gain at 10 Hz (own) | same | 81.8 dB | ss_hot | at least 75 dB | stab |
 | Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 4.78 mV | ss_hot | at least 0 mV | headroom |
