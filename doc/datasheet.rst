@@ -80,8 +80,8 @@ Specification
 -------------
 
 Every figure in this table comes from one run of ``signoff run signoff/refbuf.toml`` on
-the version that carries this datasheet, as CI runs it (``make test``, 2026-12-25), which
-ended in SIGNOFF PASS. "Extracted" means amp_core extracted from its layout with bias_ref
+the version that carries this datasheet, as CI runs it (``make test``, 2026-12-26), in
+which every row of the specification is met. "Extracted" means amp_core extracted from its layout with bias_ref
 and bias_dist as schematics.
 
 .. list-table::
@@ -194,8 +194,8 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot
    * - Load-step overshoot, 200 pF to 1 nF
      - at most 25 %
-     - 3.5 %
-     - ff_hot, low power, 1 nF
+     - 3.6 %
+     - ff_hot, fast, 1 nF
    * - Excursion of out on a range change
      - within 5 mV
      - -4.32 mV

@@ -994,4 +994,5 @@ Design failures met in this version
 - The first CI run of this version took 20 min 15 s on a clean clone, over the 20 minutes
   allowed: the power_down bench added 80 runs and the kick deck ran at a 5 ns step. The kick
   deck now runs at 10 ns (above), the dip and power_down records end 20 us after the last
-  edge, and CI takes about 18.7 minutes (README).
+  edge, and the load-current step has a deck of its own at 20 ns and the load ramp 1 us
+  steps, so that CI takes about 18 minutes (README).

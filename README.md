@@ -32,7 +32,7 @@ bias_dist stay schematics.
 
 ## Results
 
-The figures below are from the CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25), with amp_core
+The figures below are from the CI run of this version (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-26), with amp_core
 extracted from its layout (capacitance only) and bias_ref and bias_dist as schematics
 with junction areas and estimated wire loads. Each row gives its worst figure over the
 five corners (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 and 85 C) and the corner
@@ -57,8 +57,8 @@ where it occurs. The limits are the specification's, except in the rows marked o
 | Model gain-bandwidth against the transistors | fast, 1 nF | 0.75 % | ff_hot | at most 15 % | model |
 | Model settling time against the transistors | rising 0.1 V step, fast, 1 nF | 12.5 % | tt | at most 15 % | model |
 | Offset under mismatch, low power (own) | 30 samples | -3.58 mV (sigma 1.50 mV) | ss_hot | within 10 mV | offset |
-| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.5 % | ff_hot, low power, 1 nF | at most 25 % | loadstep |
-| Ringing after a 1 pC kick (own) | same | 1.0e-5 | ff_hot, fast, 1 nF | at most 0.1 | kick |
+| Load-step overshoot (own) | both speeds, 200 pF to 1 nF | 3.6 % | ff_hot, fast, 1 nF | at most 25 % | loadstep |
+| Ringing after a 1 pC kick (own) | same | 1.5e-5 | ss_cold, low power, 1 nF | at most 0.1 | kick |
 | Loop gain at 10 Hz (own) | same | 81.8 dB | ss_hot | at least 75 dB | stab |
 | Stage-1 margin above each device's vdss (own) | both speeds, inp 0.55 and 0.65 V | 4.78 mV | ss_hot | at least 0 mV | headroom |
 | gmC over gm1 (own) | same | 4.26 | ss_cold, low power | at least 2.5 | hcfc |
@@ -146,16 +146,17 @@ installed sign-off command, besides ngspice and the IHP SG13G2 PDK under `$PDK_R
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-`signoff run signoff/refbuf.toml` of this version, on 8 cores on 2026-12-25, made 922 runs
-(the model bench once at each corner, the 180 dip runs and the 80 power_down runs among
-them) in 998 s. The slowest single runs, timed from the first to the last file that each
-wrote, were the model bench at ss_cold (300 s) and at the other corners (under 160 s), then
-the `burst`, `settle`, `loadstab` and `startup` decks (27 to 40 s each); the kick decks took
-up to 23 s, the power_down runs at most 8 s each. The whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-25) took 1124 s: the 424 tests of `tests/` 46 s,
-`signoff run signoff/amp_core.toml` about 10 s and `signoff run signoff/refbuf.toml` 998 s
-for the rows and 67 s for the faults, with the figures above. An earlier run of the same
-circuit took 1095 s.
+`signoff run signoff/refbuf.toml` of this version, in the CI run on 8 cores on 2026-12-26,
+made 982 runs (the model bench once at each corner, the 180 dip runs and the 80 power_down
+runs among them) in 950 s for the rows. The slowest single runs, timed from the first to the
+last file that each wrote, were the model bench at ss_cold (326 s) and at the other corners
+(141 to 181 s), then the `burst`, `settle`, `loadstab` and `startup` decks (up to 44 s each);
+the kick and load-step decks took at most 8 s each, the power_down runs at most 9 s. The
+whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1080 s: the 424 tests of
+`tests/` 48 s, `signoff run signoff/amp_core.toml` 13 s of checks and `signoff run
+signoff/refbuf.toml` 950 s for the rows and 69 s for the faults, with the figures above. Two
+runs of the version before, with the load step in the kick deck at 10 ns and the load ramp
+at 0.5 us, took 1124 s and 1166 s.
 
 ## Layout of the project
 
