@@ -68,7 +68,8 @@ Operating conditions
    * - DC load, low-power speed
      - up to 50 uA sourced and 25 uA sunk
    * - Supply ramp at power-up
-     - shown with 1 us and 1 ms ramps from 0 V, input present
+     - 1 us or 1 ms from 0 V, input present; ramps between them overshoot beyond the own
+       row
    * - Supply ripple
      - within 0.6 mV on the line for up to 6.5 mV of ripple (1 nF) or 1.9 mV (200 pF) at any
        frequency from 100 kHz to 100 MHz (small-signal, worst corner)
@@ -144,7 +145,7 @@ and bias_dist as schematics.
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
      - at most 50 us
-     - 10.0 us
+     - 12.3 us
      - ss_cold, low power, 1 us
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
@@ -274,16 +275,16 @@ These rows gate CI like the specification's and come from the same run.
      - ss_cold, low power, 200 pF, 100 ns edge
    * - Back within 1 mV after the last supply edge, every dip and step
      - at most 20 us
-     - 12.3 us
+     - 10.0 us
      - ss_cold, low power, 200 pF, 20 us at 0 V
    * - Peak of out above inp at power-up, 1 nF
      - at most 20 mV
      - 15.8 mV
-     - ff_cold, low power, 1 us ramp
+     - ss_hot, low power, 1 us ramp
    * - Peak of out above inp at power-up, 200 pF
      - at most 20 mV
      - 5.40 mV
-     - ff_cold, low power, 1 us ramp
+     - ss_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
      - -21.3 uV
@@ -343,7 +344,8 @@ Supply and power-up
   within 0.38 us in fast speed and 2.43 us at low power.
 - Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
   The output stays off until the bias runs, and out rises no more than 15.8 mV above inp
-  (1 nF) and 5.40 mV (200 pF). Out is ready within 12.3 us after the ramp. During a 1 us
+  (1 nF) and 5.40 mV (200 pF). Ramps between the two, such as 10 us or 30 us, lift out
+  further above inp and fail the 20 mV own row. Out is ready within 12.3 us after the ramp. During a 1 us
   ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
   decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
   once the buffer runs.

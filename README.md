@@ -113,6 +113,8 @@ For a chip team: the line tolerates a supply ripple of up to 6.5 mV (1 nF) or 1.
 (200 pF) at any frequency from 100 kHz to 100 MHz within 0.6 mV, and moves by at most
 2.57 mV on a 20 mV supply step with 100 ns edges. Power-up was shown with 1 us and 1 ms
 supply ramps from 0 V with the input present: out rises no more than 15.8 mV above inp.
+Ramps between the two, such as 10 us or 30 us, lift out further above inp and fail the 20 mV
+own row.
 After a dip of the supply to 0 V or 0.7 V the line rises no more than 18.2 mV above its
 level and is back within 1 mV within 10.0 us; a fast rising supply is the exception above.
 With `pd` high the buffer draws at most 0.58 uA (30 nA at tt) and leaves the line on its
