@@ -32,7 +32,7 @@ signoff: layout
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES := bias_ref core headroom offset stab low_supply
+CROSSING_BENCHES := bias_ref core headroom offset stab supervisor low_supply
 
 # A missed row does not stop the loop, so that every bench's figures are written; the
 # target fails at the end if any bench did.

@@ -20,8 +20,10 @@ rsense load fb 0.2
 * the supply crosses the supervisor's threshold (ss_cold, fast, signoff run, extracted core)
 .csparam tmax={min(tramp/50, 0.7u)}
 * Backward Euler: the second-order method stopped with a timestep too small where a 1 ms ramp
-* crosses the supply supervisor's threshold (1 to 3 runs in 40 of the schematic)
-.options method=gear maxord=1 reltol=1e-4
+* crosses the supply supervisor's threshold (1 to 3 runs in 40 of the schematic). 1e14 ohm from
+* every node to vss: without it the run still stopped there once in 40 (ss_cold, low power,
+* 200 pF), where the supervisor's stacked pull-down leaves nodes that only leakage sets.
+.options method=gear maxord=1 reltol=1e-4 rshunt=1e14
 .control
 set wr_singlescale
 set wr_vecnames

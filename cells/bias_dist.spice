@@ -1,5 +1,5 @@
 * refbuf bias distribution: master current of one or four units, switched by range
-.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2 assist pdb pd
+.subckt bias_dist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2 assist pdb pd inp
 
 * reference input
 * 2u/2u diode for iref, also the gate of the constant PMOS sources in amp_core
@@ -122,13 +122,20 @@ xkp   vcp   clo   ke  vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 xke   ke    ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * supply supervisor
-* vok falls once vdd is below about vbn plus the sense device's Vsg, 0.84 to 1.02 V over the
-* corners (DC sweep of the schematic), above the buffer's own limit of 0.81 to 0.92 V, where
-* the line has moved by 1 mV. vlow then clears ready through two stacked devices, so that it
+* vok falls once vdd is below sg plus the sense device's Vsg. sg is inp less an NMOS Vgs, so the
+* threshold follows what the stage-1 column needs (inp less the pair's Vgs plus the mirror's
+* Vsg) over process, temperature and input, and stays clear of 1.08 V where a sum of an NMOS and
+* a PMOS threshold would not. vlow then clears ready through two stacked devices, so that it
 * lets go at a higher vlow than the arming below switches at, and the two never act together.
 * The hold acts only once armed.
-* 0.3u/3u sense against a 0.3u/20u sink of 0.03 iref
-xsv   vok   vbn   vdd vdd sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 20u/4u follower in weak inversion on a 0.3u/20u sink of 0.03 iref. Its size sets the
+* threshold's level above the buffer's own limit: 16u/4u left it 3.6 mV below that limit at
+* ss_cold, low power, inp 0.65 V (supervisor bench).
+xsf   vdd   inp   sg  vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsfk  sg    vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.45u/3u sense against a 0.3u/20u sink of 0.03 iref. 0.3u/3u, deeper in strong inversion,
+* raised the threshold about 20 mV more at 85 C than at -40 C (supervisor bench).
+xsv   vok   sg    vdd vdd sg13_lv_pmos w=0.45u l=3u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xsk   vok   vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3u/0.5u inverters, which draw nothing once their inputs sit at a rail
 xvlp  vlow  vok   vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

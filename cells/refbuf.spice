@@ -1,7 +1,7 @@
 * refbuf top cell: wiring only
 .subckt refbuf vdd vss inp fb out range pd
 xref  vdd vss iref pd bias_ref
-xdist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2 assist pdb pd bias_dist
+xdist vdd vss iref range vtail vbleed vcp vb2 range_slow ready hold2 assist pdb pd inp bias_dist
 xcore vdd vss inp fb out vtail vbleed iref vcp vb2 range_slow ready hold2 assist pdb amp_core
 
 * estimated wire loads of the bias nets

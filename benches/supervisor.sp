@@ -1,0 +1,29 @@
+refbuf supervisor: supply at which the supervisor trips and at which the line has moved 1 mV
+.include cells/refbuf.spice
+.param speed=1 vin=0.6
+
+* In a DC sweep armed has no charge to keep, so it falls with vok and the hold never acts:
+* the line shows the buffer's own limit, and vok the supervisor's threshold.
+vsup vdd 0 {vdd}
+erg rgs 0 vdd 0 {speed}
+rrg rgs range 10k
+vin ins 0 {vin}
+rin ins inp 1k
+
+xbuf vdd 0 inp fb out range 0 refbuf
+rwire out load 0.2
+cl load 0 1n
+rsense load fb 0.2
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xbuf.xdist.vok) v(xbuf.ready) v(load) v(inp)
+dc vsup 1.1 0.7 -2m
+let vok = v(xbuf.xdist.vok)
+let ready = v(xbuf.ready)
+let err_mv = 1000*(v(load) - v(inp))
+wrdata supervisor.dat vok ready err_mv
+.endc
+.end
