@@ -135,12 +135,12 @@ and bias_dist as schematics.
      - extracted
    * - Supply current, fast, reference included
      - at most 500 uA
-     - 119.8 uA
+     - 119.9 uA
      - tt
      - extracted
    * - Supply current, low power, reference included
      - at most 140 uA
-     - 69.1 uA
+     - 69.3 uA
      - tt
      - extracted
    * - Start-up, 1 us and 1 ms supply ramps, both speeds
@@ -150,12 +150,12 @@ and bias_dist as schematics.
      - extracted
    * - Phase margin, 30 mismatch samples, fast, 1 nF
      - at least 40 deg
-     - 69.1 deg
+     - 68.9 deg
      - ss_hot
      - extracted
    * - Offset before trim, 30 mismatch samples, fast, 1 nF
      - within 10 mV
-     - -3.89 mV (sigma 1.71 mV)
+     - -4.65 mV (sigma 2.45 mV)
      - ss_hot
      - extracted
    * - Model gain-bandwidth against the transistors
@@ -187,7 +187,7 @@ These rows gate CI like the specification's and come from the same run.
      - ss_cold
    * - Offset before trim, 30 samples, low power
      - within 10 mV
-     - -3.58 mV (sigma 1.50 mV)
+     - -3.72 mV (sigma 2.03 mV)
      - ss_hot
    * - Loop gain at 10 Hz
      - at least 75 dB
@@ -243,7 +243,7 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power, 1 nF
    * - Least supply rejection, 100 kHz to 100 MHz, 1 nF
      - at least 18 dB
-     - 20.8 dB at 1.9 MHz
+     - 20.7 dB at 1.9 MHz
      - ff_hot, fast
    * - Least supply rejection, 100 kHz to 100 MHz, 200 pF
      - at least 10 dB
@@ -259,7 +259,7 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power
    * - Peak above the line's level on a dip to 0 V or 0.7 V
      - at most 20 mV
-     - 18.2 mV
+     - 18.3 mV
      - ff_hot, fast, 1 nF, 1 us at 0 V
    * - Peak above the line's level on a dip to 1.0 V
      - at most 20 mV
@@ -267,7 +267,7 @@ These rows gate CI like the specification's and come from the same run.
      - ff_hot, low power, 200 pF
    * - Peak above the line's level on a step from 1.32 to 1.08 V
      - at most 20 mV
-     - 7.5 mV
+     - 6.59 mV
      - ss_cold, fast, 200 pF
    * - Peak above the line's level on a step from 1.08 to 1.32 V
      - at most 20 mV
@@ -283,11 +283,11 @@ These rows gate CI like the specification's and come from the same run.
      - ss_hot, low power, 1 us ramp
    * - Peak of out above inp at power-up, 200 pF
      - at most 20 mV
-     - 5.40 mV
+     - 5.39 mV
      - ss_cold, low power, 1 us ramp
    * - Mean shift under 1 pC kicks every 100 ns
      - within 35 uV
-     - -21.3 uV
+     - -21.4 uV
      - ss_hot, low power, 1 nF
    * - Ripple under the kicks, 1 nF / 200 pF
      - at most 1.3 / 10 mV
@@ -297,6 +297,18 @@ These rows gate CI like the specification's and come from the same run.
      - at most 0.7 us
      - 0.699 us
      - ss_hot, low power, 1 nF
+   * - Supervisor threshold, inp 0.55 and 0.65 V
+     - at most 1.08 V
+     - 1.020 V
+     - ss_hot, inp 0.65 V
+   * - Supervisor threshold, 30 mismatch samples, inp 0.65 V
+     - at most 1.08 V
+     - 1.028 V
+     - ss_hot
+   * - Threshold above the supply at which the line has moved 1 mV
+     - at least 0 mV
+     - 7.05 mV
+     - ss_cold, low power, inp 0.65 V
    * - LU.b, largest distance from an N+ area to a tie, drawn core
      - at most 20 um
      - 8.78 um
@@ -336,7 +348,7 @@ Supply and power-up
 -------------------
 
 - Supply rejection: at least 57 dB at 1 kHz and 24.0 dB at 100 kHz; from 100 kHz to
-  100 MHz at least 20.8 dB at 1 nF and 10.09 dB at 200 pF (low power, ss_cold, 4.2 MHz).
+  100 MHz at least 20.7 dB at 1 nF and 10.09 dB at 200 pF (low power, ss_cold, 4.2 MHz).
   A supply ripple stays within 0.6 mV on the line up to 6.5 mV at 1 nF or 1.9 mV at
   200 pF at any frequency in that range.
 - A 20 mV supply step with 100 ns edges, through 1 ohm of source impedance, moves the line
@@ -344,7 +356,7 @@ Supply and power-up
   within 0.38 us in fast speed and 2.43 us at low power.
 - Power-up was shown with supply ramps of 1 us and 1 ms from 0 V with the input present.
   The output stays off until the bias runs, and out rises no more than 15.8 mV above inp
-  (1 nF) and 5.40 mV (200 pF). Ramps between the two, such as 10 us or 30 us, lift out
+  (1 nF) and 5.39 mV (200 pF). Ramps between the two, such as 10 us or 30 us, lift out
   further above inp and fail the 20 mV own row. Out is ready within 12.3 us after the ramp. During a 1 us
   ramp the supply draws up to 1.25 mA (ff_hot, fast, 1 nF), mostly the charge of the
   decoupling capacitor to 0.6 V within a few microseconds. The hold draws 50 to 175 nA
@@ -353,19 +365,24 @@ Supply and power-up
 Supply dips and steps were shown with the input present, the supply moved through 1 ohm
 (``dip`` bench, every corner, both speeds, 200 pF and 1 nF):
 
-- When the supply falls below 0.84 to 1.02 V (over the corners) after the buffer has run,
-  both output devices are held off and the line is left to its decoupling capacitor. After
-  a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us, the line rises at most 18.2 mV
-  above its level before the dip and is back within 1 mV within 10.0 us of the supply's
-  return. A dip to 0.7 V lowers the line by up to 69 mV, and a
-  dip to 0 V drains it into the dead supply, so it restarts from up to 513 mV below.
-- A supply step from 1.32 to 1.08 V moves the line by at most 7.5 mV above and 69 mV below
+- When the supply falls below the supervisor's threshold after the buffer has run, both
+  output devices are held off and the line is left to its decoupling capacitor. The
+  threshold follows the input, as the buffer's own needs do: 0.81 to 0.93 V at inp 0.55 V
+  and 0.90 to 1.02 V at inp 0.65 V over the corners, at most 1.028 V over 30 mismatch
+  samples at ss_hot, and at least 7.05 mV above the supply at which the line has moved 1 mV
+  (``supervisor`` bench). After a dip to 0.7 V for 1 or 5 us, or to 0 V for 1 or 20 us,
+  the line rises at most 18.3 mV above its level before the dip and is back within 1 mV
+  within 10.0 us of the supply's return. A dip to 0.7 V lowers the line by up to 65 mV, and
+  a dip to 0 V drains it into the dead supply, so it restarts from up to 513 mV below.
+- A supply step from 1.32 to 1.08 V moves the line by at most 6.59 mV above and 69 mV below
   its level, back within 1 mV within 5.2 us.
 - A supply that rises fast is not held: 1.08 to 1.32 V in 100 ns lifts the line by up to
   38.1 mV (ss_cold, low power, 200 pF), and the return from a dip to 1.0 V at 1.32 V by up
   to 54.2 mV (ff_hot, low power, 200 pF), both over the 20 mV that we aim for. With 1 us
   edges the rise stays within 15.4 mV. The line is back within 1 mV within 8.3 us.
-- The supervisor, the vcp clamp and the holds draw about 1 uA in all (tt).
+- The supervisor, the vcp clamp and the holds draw about 1 uA in all (tt). The supervisor's
+  follower on inp takes 0.03 iref of it, about 0.13 uA at tt (the idd rows read 119.9 and
+  69.3 uA, against 119.8 and 69.1 uA before the follower).
 
 The supply current above applies with ``range`` static. On a change of ``range`` the three
 fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over the
@@ -485,7 +502,7 @@ bench, same run). Fast speed, 1 nF; the gain-bandwidth is the lower of inp 0.55 
    * - ss_hot
      - 0.603 / 0.601
      - 1.430 / 1.374
-     - 1.918 / 1.989
+     - 1.916 / 1.989
    * - ff_cold
      - 1.053 / 1.048
      - 0.912 / 0.924
@@ -503,7 +520,9 @@ Long records
 ------------
 
 ``make model-records`` (model, fast speed, parameters from the model bench at each corner
-of the same version) gives the margins over 61 loads from 100 pF to 5 nF and the settling
+of the version before the supervisor's repair, whose model bench gave the figures of the
+table above at every corner but one, 1.918 against 1.916 us for the falling step at
+ss_hot) gives the margins over 61 loads from 100 pF to 5 nF and the settling
 of steps from 1 mV to 100 mV at 1 nF.
 
 .. list-table:: Margins over the load (model)

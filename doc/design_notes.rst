@@ -121,36 +121,37 @@ bleed theirs times gm/gm1:
      - 1.43 (x5.2)
      - 0.60 (x1.2)
      - 1.84
-     - 1.57
+     - 2.19
    * - ss_hot, fast
      - 0.98
      - 1.68 (x6.1)
      - 0.61 (x1.3)
      - 2.04
-     - 1.71
+     - 2.45
    * - ss_cold, low power
      - 0.98
      - 1.06 (x3.8)
      - 0.62 (x1.3)
      - 1.57
-     - 1.42
+     - 1.87
    * - ss_hot, low power
      - 0.98
      - 1.23 (x4.5)
      - 0.64 (x1.3)
      - 1.70
-     - 1.50
+     - 2.03
 
 The CI run's sigma is taken over the 90 fast-speed errors (30 samples at three input
-levels) and the 60 low-power ones. In the CI run of this version it lies 10 to 16 % below
-the budget; the run before the power-down devices read 1.85, 2.08, 1.54 and 1.69 mV, within
+levels) and the 60 low-power ones. In the CI run of this version it lies 19 to 20 % above
+the budget. The run before the supervisor's follower read 1.57, 1.71, 1.42 and 1.50 mV, 10 to
+16 % below it, the run before the power-down devices 1.85, 2.08, 1.54 and 1.69 mV, within
 4 % of it, and an earlier one, before the bias retune, 26 to 31 % above it.
 The extracted core draws one mismatch a finger (the mirror is 32 devices a side), so its
 samples are not the schematic's, and a sigma from 30 samples is itself uncertain by about
 13 %. The seeded draws change whenever devices are added to the netlist, so the samples of
-this run are not those of the earlier ones; the power-down devices changed them again. The
-worst of the fast-speed errors is now -3.89 mV (ss_hot) and of the low-power errors
--3.58 mV (ss_hot).
+this run are not those of the earlier ones; the power-down devices and the supervisor's
+follower changed them again. The worst of the fast-speed errors is now -4.65 mV (ss_hot)
+and of the low-power errors -3.72 mV (ss_hot).
 
 The first circuit had a sigma of 5.9 mV because its mirror ran at ten times gm1 and its bleed did not scale, so at low power gm3/gm1 rose to about 30.
 The mirror is still the largest share. It is kept in weak inversion because the ``fb``
@@ -392,11 +393,13 @@ The changes, all in bias_dist except the hold on V2:
   only down: a second comparator that lifted vcp with a rising supply reopened the path
   through CC1 that the filter closes, and a 1.08 to 1.32 V step then moved the line by
   +80 mV at tt (dip bench, schematic).
-- **A supply supervisor.** vok compares vdd with vbn plus the Vsg of a 0.3u/3u PMOS. It
-  falls below 0.84 to 1.02 V of supply over the corners (DC sweep, schematic), just above
-  the 0.81 to 0.92 V at which the buffer's own error reaches 1 mV. Below it, vlow clears
-  ``ready``, which holds V1 at vdd and, through ``hold2``, V2 at vss. The line is then left
-  to its decoupling capacitor.
+- **A supply supervisor.** vok compares vdd with sg plus the Vsg of a 0.45u/3u PMOS, where
+  sg is inp less the Vgs of a 20u/4u NMOS follower. The threshold is then built as the
+  buffer's own limit is (inp less the pair's Vgs plus the mirror's Vsg, and a few saturation
+  voltages), so it follows that limit over process, temperature and input. Below it, vlow
+  clears ``ready``, which holds V1 at vdd and, through ``hold2``, V2 at vss. The line is then
+  left to its decoupling capacitor. Its level and its margin are given in The supply
+  supervisor's threshold, below.
 - **The supervisor is armed only once the buffer has run.** Without the arming, a 1 ms
   power-up ramp crossed the threshold with the buffer already running, and the hold
   restarted it from a discharged line: +40.7 mV at ss_hot (startup bench, extracted core).
@@ -416,7 +419,7 @@ The changes, all in bias_dist except the hold on V2:
   fall through 0.12 pF once V1 is released, so V2 comes up about a microsecond after V1.
 
 The new devices draw about 1 uA at tt (idd rows 119.8 against 118.8 uA in fast speed and 69.2 against 68.2 uA at low power, the previous CI run), more than the few hundred nanoamps aimed at. Most of it is once the buffer runs, most of it the comparator's tail
-(0.15 iref) and its mirror, then the supervisor's sense (0.03 iref). The sinks of ``hold2``
+(0.15 iref) and its mirror, then the supervisor's sense and its follower (0.03 iref each). The sinks of ``hold2``
 and the inverters draw nothing once settled. A faster comparator needs its tail current: with
 0.1 iref it came too late on a fall to 0.7 V at ff_cold (+30 mV at 200 pF, dip bench,
 schematic). bias_dist gains
@@ -439,7 +442,7 @@ blocks as schematics, every corner, both speeds, 200 pF and 1 nF):
      - Largest move below
      - Back within 1 mV after the last edge
    * - 0 V for 1 us, 100 ns edges
-     - 18.2 mV (ff_hot, fast, 1 nF)
+     - 18.3 mV (ff_hot, fast, 1 nF)
      - -422 mV (ff_hot, fast, 200 pF)
      - 9.9 us (ss_cold, low power, 200 pF)
    * - 0 V for 20 us, 100 ns edges
@@ -447,19 +450,19 @@ blocks as schematics, every corner, both speeds, 200 pF and 1 nF):
      - -513 mV (ff_hot, low power, 200 pF)
      - 10.0 us (ss_cold, low power, 200 pF)
    * - 0.7 V for 5 us, 100 ns edges
-     - 11.4 mV (ss_cold, fast, 200 pF)
-     - -69 mV (ff_hot, fast, 200 pF)
-     - 9.2 us (ss_cold, low power, 200 pF)
+     - 16.9 mV (ss_cold, fast, 200 pF)
+     - -65 mV (ff_hot, fast, 200 pF)
+     - 8.9 us (ss_cold, low power, 200 pF)
    * - 0.7 V for 1 us, 1 us edges
-     - 9.2 mV (ff_cold, fast, 1 nF)
-     - -67 mV (ff_hot, low power, 200 pF)
-     - 8.9 us (ss_cold, low power, 1 nF)
+     - 8.9 mV (ff_cold, fast, 1 nF)
+     - -59 mV (ff_hot, low power, 200 pF)
+     - 8.5 us (ss_cold, low power, 200 pF)
    * - 1.0 V for 5 us, 100 ns edges
      - 54.2 mV (ff_hot, low power, 200 pF)
      - -81 mV (ff_hot, fast, 200 pF)
-     - 6.0 us (ss_hot, low power, 200 pF)
+     - 5.5 us (tt, low power, 200 pF)
    * - 1.32 to 1.08 V, 100 ns edge
-     - 7.5 mV (ss_cold, fast, 200 pF)
+     - 6.6 mV (ss_cold, fast, 200 pF)
      - -69 mV (ss_hot, fast, 200 pF)
      - 3.4 us (ss_hot, low power, 200 pF)
    * - 1.08 to 1.32 V, 100 ns edge
@@ -478,9 +481,14 @@ blocks as schematics, every corner, both speeds, 200 pF and 1 nF):
 
 A collapse to 0 V drains the line into the dead supply through the output PMOS, so the
 move below is lost charge that the restart returns, and no row bounds it. During a dip to
-0.7 V the line sags by up to 69 mV (ff_hot, fast, 200 pF): the supervisor trips only
-once vdd has fallen below 0.84 to 1.02 V, and until then the stage drifts with the falling supply
-and the clamped vcp. The move below is printed and bounded by no row.
+0.7 V the line sags by up to 65 mV (ff_hot, fast, 200 pF): the supervisor trips only
+once vdd has fallen below its threshold (next section), and until then the stage drifts with
+the falling supply and the clamped vcp. The move below is printed and bounded by no row.
+
+The supervisor's threshold now lies about 0.1 V lower at ss_cold than it did when it was
+taken from vbn (0.88 against 0.98 V at inp 0.6 V), so the hold acts later on a falling
+supply there. The peak after the dip to 0.7 V for 5 us grew from 11.4 to 16.9 mV at
+ss_cold, fast, 200 pF (dip bench, CI runs of the two versions), within its 20 mV row.
 
 A supply that rises by 0.24 V in 100 ns, or returns from 1.0 V to 1.32 V, still moves the
 line by up to 38.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 54.2 mV (the return
@@ -497,6 +505,90 @@ at 200 pF and from 23.5 to 17.3 dB at 1 nF (ss_cold, low power, schematic), belo
 of 10 and 18 dB on the extracted core. The rows ``step_peak_rise`` and ``dip_peak_1v``
 stand in ``signoff/pending`` with their figures. A rising step with 1 us edges stays within
 15.4 mV.
+
+The supply supervisor's threshold
+---------------------------------
+
+The hold must act once the supply is too low for the buffer, and never inside the supply
+range. The buffer's own limit, the supply at which the line has moved 1 mV from its level at
+1.08 V, is set by the stage-1 column: inp less the pair's Vgs, plus the saturation voltages
+of the pair and its cascode, plus the mirror's Vsg. It lies between 0.78 and 0.98 V over the
+corners, the crossings, both speeds and inp 0.55 to 0.65 V, and it moves almost one for one
+with inp. The supervisor builds its threshold the same way. The 20u/4u follower xsf puts sg
+at inp less an NMOS Vgs (weak inversion, 0.03 iref), and vok falls once vdd is less than sg
+plus the Vsg of the 0.45u/3u sense device at 0.03 iref. The NMOS and PMOS thresholds then
+enter with opposite signs, as they do in the column, so a slow or fast process moves the
+threshold by about as much as it moves the limit.
+
+The ``supervisor`` bench sweeps the whole buffer's supply down from 1.1 to 0.7 V in DC.
+In DC ``armed`` has no charge to keep and falls with vok, so the hold never acts and the
+line shows the buffer's own limit, while vok shows the threshold (``benches/supervisor.py``
+checks that ``ready`` stays high above the limit). It prints the threshold (vok crossing
+half the supply), the limit and the margin between them. Three rows of our own use it:
+``supervisor_trip`` (at most 1.08 V) and ``supervisor_margin`` (at least 0 mV) at every
+corner, both speeds and inp 0.55 and 0.65 V, and ``supervisor_trip_mc`` over 30 mismatch
+samples at ss_cold and ss_hot with inp 0.65 V. ``make crossings`` runs the same rows at the
+crossings, with the mismatch row at ss_cold and at ss, 1.08 V with best-case passives at
+both temperatures.
+
+.. list-table:: Supervisor threshold and margin above the buffer's limit, both speeds, inp 0.55 / 0.65 V
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Threshold (V)
+     - Least margin (mV)
+     - Where the margin is least
+   * - tt
+     - 0.876 / 0.968
+     - 37.1
+     - low power, inp 0.65 V
+   * - ss_cold
+     - 0.837 / 0.931
+     - 7.1
+     - low power, inp 0.65 V
+   * - ss_hot
+     - 0.927 / 1.020
+     - 45.8
+     - low power, inp 0.65 V
+   * - ff_cold
+     - 0.809 / 0.901
+     - 14.3
+     - low power, inp 0.65 V
+   * - ff_hot (also ff at 1.08 V, 85 C)
+     - 0.896 / 0.988
+     - 60.4
+     - low power, inp 0.65 V
+   * - ss, -40 C, best-case passives
+     - 0.844 / 0.939
+     - 14.5
+     - low power, inp 0.65 V
+   * - ss, 85 C, best-case passives
+     - 0.940 / 1.034
+     - 58.4
+     - fast, inp 0.55 V
+   * - ff, 1.32 V, -40 C, worst-case passives
+     - 0.801 / 0.893
+     - 9.3
+     - low power, inp 0.65 V
+   * - ff, 1.32 V, 85 C, worst-case passives
+     - 0.882 / 0.973
+     - 49.4
+     - low power, inp 0.55 V
+
+The corners come from the CI run recorded in the README and the crossings from ``make
+crossings`` (extracted core, bias blocks as schematics). The threshold does not depend on
+the speed; the limit does, and it lies higher at low power. Over 30 mismatch samples at
+inp 0.65 V the threshold spreads with a sigma of 3.8 to 4.0 mV: 0.924 to 0.939 V at ss_cold,
+1.012 to 1.028 V at ss_hot and 1.026 to 1.042 V at ss, 85 C with best-case passives, the
+highest anywhere. The buffer's limit spreads twice as much (sigma 7 to 8 mV, with its
+offset), so at ss_cold, low power, inp 0.65 V the margin runs from -13.7 to +18.0 mV over
+the samples (``signoff sim`` of the bench with 30 samples, not a row): in the worst sample
+the line moves by 1 mV about 14 mV of supply before the hold acts. No row bounds the margin
+under mismatch.
+
+The ``low_supply`` bench, at the crossings only, arms the supervisor at 1.2 V for 30 us,
+lets the supply fall to the corner's own in 100 ns and reads out minus inp 100 us later. It
+reads within 1.4 mV at every crossing, both speeds, 200 pF (``make crossings``).
 
 Power-down
 ----------
@@ -693,11 +785,13 @@ stripes, so the schematic's ``l`` with ``b=3`` is the stripe length as drawn.
 Crossings
 ---------
 
-``make crossings`` runs the bias_ref, core, headroom, offset and stab benches at the
-crossings the ranges allow: ss at -40 C (with worst-case and with best-case passives), ss
-at 85 C with best-case passives, ff at 1.08 V and 85 C, and ff at 1.32 V at both
-temperature ends with worst-case passives. Figures from its run on this version
-(extracted core, bias blocks as schematics, ``build/crossings.txt``):
+``make crossings`` runs the bias_ref, core, headroom, offset, stab, supervisor and
+low_supply benches at the crossings the ranges allow: ss at -40 C (with worst-case and with
+best-case passives), ss at 85 C with best-case passives, ff at 1.08 V and 85 C, and ff at
+1.32 V at both temperature ends with worst-case passives. It takes ``noopiter`` from
+``signoff/refbuf.toml``. Figures from its run on this version (extracted core, bias blocks
+as schematics, ``build/crossings.txt``; the supervisor's mismatch row from ``signoff sim`` of
+the same configuration):
 
 .. list-table::
    :header-rows: 1
@@ -706,35 +800,45 @@ temperature ends with worst-case passives. Figures from its run on this version
      - Worst at the crossings
      - Where
    * - ref_current (2 to 10 uA)
-     - 2.85 to 5.72 uA
+     - 2.85 to 5.71 uA
      - ss_cold; ff at 1.08 V, 85 C
    * - ref_start (at most 5 us)
-     - 0.259 us
+     - 0.251 us
      - ff at 1.08 V, 85 C
    * - core_err (within 10 mV)
-     - -1.06 mV
-     - ff at 1.08 V, 85 C
+     - -1.05 mV
+     - ff at 1.32 V, 85 C, worst-case passives
    * - headroom (at least 0 mV)
      - -19.5 mV (xm0)
      - ss, 85 C, best-case passives, fast, inp 0.55 V
    * - func (within 10 mV)
-     - -1.25 mV
+     - -1.34 mV
      - ff at 1.08 V, 85 C
    * - gbw_fast (at least 0.5 MHz)
-     - 0.659 MHz
+     - 0.658 MHz
      - ss_cold
    * - pm, gm (45 deg, 10 dB)
-     - 64.4 deg, 16.5 dB
+     - 63.6 deg, 16.2 dB
      - ff at 1.08 V, 85 C; ss, -40 C, best-case passives
+   * - supervisor_trip (at most 1.08 V)
+     - 1.034 V
+     - ss, 85 C, best-case passives, inp 0.65 V
+   * - supervisor_trip_mc (at most 1.08 V, 30 samples)
+     - 1.042 V
+     - ss, 85 C, best-case passives, inp 0.65 V
+   * - supervisor_margin (at least 0 mV)
+     - 7.1 mV
+     - ss_cold, low power, inp 0.65 V
+   * - low_supply (within 10 mV)
+     - -1.31 mV
+     - ff at 1.08 V, 85 C, fast
 
 The headroom miss is listed in ``signoff/pending``. With best-case passives iref runs
 higher (5.69 uA at ss, 85 C, against 4.45 uA at ss_hot), so the tail's saturation voltage and
 the pair's Vgs both grow, and the tail is left 19.5 mV short at inp 0.55 V. The buffer still
-tracks within 1.3 mV and every loop margin holds there. The second miss of the earlier run
-(xm6 at ff, 1.32 V, 85 C, worst-case passives, -8.9 mV) is gone: the retuned vcp resistor
-leaves it 14.7 mV. The tail's margin at the first crossing was -11.0 mV in the earlier run;
-the cause of the further 8.5 mV (the new bias branches, the retune, or both) was not
-isolated.
+tracks within 1.4 mV and every loop margin holds there. At ff, 1.32 V, 85 C with worst-case
+passives the least margin is 0.34 mV (the same on the circuit before the supervisor's
+repair, headroom bench at that crossing).
 
 Start-up and its planted fault
 ------------------------------
@@ -991,6 +1095,32 @@ Design failures met in this version
   32 um, smaller assist copies and a 1 um xpv left it within 0.03 dB. xcs grew to 0.88 pF and
   xcd to 0.33 pF (10.10 dB); 0.34 pF of xcd gave 10.22 dB but a burst recovery of 0.704 us at
   ss_hot, low power, 1 nF (burst bench, extracted core).
+- The supply supervisor's threshold was vbn plus the Vsg of a 0.3u/3u PMOS, a sum of an NMOS
+  and a PMOS threshold with their overdrives, and it spread from 0.80 to 1.09 V over the
+  corners and crossings (supervisor bench on that circuit, extracted core) while the
+  buffer's own limit spreads from 0.78 to 0.98 V. At ss, 85 C with best-case passives it
+  tripped at 1.087 V, so once armed it held both output devices with the supply at 1.08 V
+  and the line drained: out minus inp -17.7 mV at low power and -20.0 mV in fast speed
+  100 us after a fall from 1.2 V (low_supply bench, 200 pF, make crossings). At ff it lay
+  up to 81 mV below the buffer's limit at inp 0.65 V. The DC sweeps of the five corners
+  alone had shown 0.84 to 1.02 V, and no bench armed the supervisor at the crossings. A
+  wider sense device lowered the threshold at every corner (0.777 V at ff_cold with 0.9u/3u,
+  supervisor sweeps of scratch variants on the same netlist).
+  Fixed by taking the sense gate from inp through a follower (The supply supervisor's
+  threshold); the ``supervisor`` rows run at every corner and the ``low_supply`` row at the
+  crossings.
+- With the new threshold one 1 ms start-up ramp in 40 stopped with a timestep too small
+  where it crosses the threshold (ss_cold, low power, 200 pF, startup bench, extracted
+  core). A shunt of 1e14 ohm from every node to vss in the startup deck lets it through,
+  and moved the other runs' figures by at most 5 uV.
+- Without ``noopiter`` the loop-gain operating point at the ss_cold crossings fell back to a
+  transient with the new supervisor (6 of 8 stab runs, make crossings). The crossings
+  configuration now takes the option as ``signoff/refbuf.toml`` does.
+- The supervisor deck's DC sweep fell back to ngspice's transient operating point in 21
+  of its 34 ss_cold runs in the first CI run of the repair, and in 13 of the 30 mismatch
+  samples there with a shunt of 1e14 ohm. With 1e12 ohm (1 pA at 1 V) from every node, in
+  that deck only, every run converges by gmin stepping, and the figures moved by at most
+  0.02 mV.
 - The first CI run of this version took 20 min 15 s on a clean clone, over the 20 minutes
   allowed: the power_down bench added 80 runs and the kick deck ran at a 5 ns step. The kick
   deck now runs at 10 ns (above), the dip and power_down records end 20 us after the last

@@ -8,7 +8,8 @@ and runs and by short runs on copies of the schematic, added C1 to C12, and the 
 the model, the range change and the load added C13 and C14. A review of the finished
 circuit, read as a converter team would read it, added D1 to D6, and a review of the plan
 beyond the specification added B1. A review of the steadier line added E1 to E4, and a
-review of the plan for supply dips and power-down added P1 to P5. Each entry gives the case
+review of the plan for supply dips and power-down added P1 to P5, and a run of the
+supply supervisor at the crossings added X1. Each entry gives the case
 that fails, how serious it is, what the design or the benches do about it and which run
 shows it. Figures come from
 the CI run recorded in the README (extracted core, schematic bias blocks), unless another
@@ -313,8 +314,9 @@ run is named.
        the PMOS cascodes off and the output PMOS drove the line towards the supply (+100 mV
        during the dip, tt, fast, 1 nF).
      - serious
-     - A supply supervisor clears ``ready`` below 0.84 to 1.02 V of supply, once armed, and
-       a comparator pulls vcp down to within about 40 mV of vcpd on a falling supply.
+     - A supply supervisor clears ``ready`` below its threshold, once armed, and a
+       comparator pulls vcp down to within about 40 mV of vcpd on a falling supply. The
+       threshold is referred to inp (see X1).
      - ``dip_peak`` (dips 3 and 5), ``dip_recover``, every corner; ``psrr_worst_*`` and
        ``supply_step_*`` still met.
      - fixed
@@ -385,4 +387,11 @@ run is named.
        largest remaining leakers are named in the design notes.
      - ``pd_current`` (at most 1 uA, every corner); the ``startup_on`` fault, which leaves
        the start-up circuit as it was, fails that row.
+     - fixed
+   * - X1
+     - Armed, the supervisor tripped at 1.087 V (ss, 85 C, best-case passives), leaving the
+       line undriven at 1.08 V.
+     - serious
+     - Threshold referred to inp through a follower.
+     - ``supervisor_*`` rows; ``low_supply`` at the crossings.
      - fixed

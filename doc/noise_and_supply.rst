@@ -302,6 +302,7 @@ The 2 pC figures come from a scratch run at ss_hot of a copy of the burst deck w
 
 Not run: mismatch samples and the crossings of the ranges for these rows, supply rejection,
 supply steps and kicks at other input levels than 0.6 V, AC on vss, supply edges other
-than 100 ns, and kicks that push charge into the line. In the CI run of this version the burst runs took
-23 to 29 s each, 20 runs a full pass, the supply-step runs 5 to 6 s, the noise and
-supply-rejection runs about 2 s each.
+than 100 ns, and kicks that push charge into the line. In the CI run recorded in the README
+the burst runs took 66 to 121 s each, 20 runs a full pass, the supply-step runs 12 to 26 s,
+the noise and supply-rejection runs 2 to 5 s each, on a machine about twice as slow as the
+one of the earlier records (README).
