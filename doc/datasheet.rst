@@ -381,8 +381,7 @@ Supply dips and steps were shown with the input present, the supply moved throug
   to 54.2 mV (ff_hot, low power, 200 pF), both over the 20 mV that we aim for. With 1 us
   edges the rise stays within 15.4 mV. The line is back within 1 mV within 8.3 us.
 - The supervisor, the vcp clamp and the holds draw about 1 uA in all (tt). The supervisor's
-  follower on inp takes 0.03 iref of it, about 0.13 uA at tt (the idd rows read 119.9 and
-  69.3 uA, against 119.8 and 69.1 uA before the follower).
+  follower on inp takes 0.03 iref of it, about 0.13 uA at tt.
 
 The supply current above applies with ``range`` static. On a change of ``range`` the three
 fast-speed units fade in or out with a 7.5 us time constant (6.1 to 9.1 us over the

@@ -485,10 +485,9 @@ move below is lost charge that the restart returns, and no row bounds it. During
 once vdd has fallen below its threshold (next section), and until then the stage drifts with
 the falling supply and the clamped vcp. The move below is printed and bounded by no row.
 
-The supervisor's threshold now lies about 0.1 V lower at ss_cold than it did when it was
-taken from vbn (0.88 against 0.98 V at inp 0.6 V), so the hold acts later on a falling
-supply there. The peak after the dip to 0.7 V for 5 us grew from 11.4 to 16.9 mV at
-ss_cold, fast, 200 pF (dip bench, CI runs of the two versions), within its 20 mV row.
+At ss_cold the supervisor trips near 0.88 V (inp 0.6 V), close to the buffer's own limit,
+so the hold acts late on a fast fall there, and the dip to 0.7 V for 5 us leaves its
+highest peak, 16.9 mV, at ss_cold, fast, 200 pF.
 
 A supply that rises by 0.24 V in 100 ns, or returns from 1.0 V to 1.32 V, still moves the
 line by up to 38.1 mV (1.08 to 1.32 V, ss_cold, low power, 200 pF) and 54.2 mV (the return
@@ -837,8 +836,7 @@ The headroom miss is listed in ``signoff/pending``. With best-case passives iref
 higher (5.69 uA at ss, 85 C, against 4.45 uA at ss_hot), so the tail's saturation voltage and
 the pair's Vgs both grow, and the tail is left 19.5 mV short at inp 0.55 V. The buffer still
 tracks within 1.4 mV and every loop margin holds there. At ff, 1.32 V, 85 C with worst-case
-passives the least margin is 0.34 mV (the same on the circuit before the supervisor's
-repair, headroom bench at that crossing).
+passives the least margin is 0.34 mV.
 
 Start-up and its planted fault
 ------------------------------
@@ -1108,7 +1106,9 @@ Design failures met in this version
   supervisor sweeps of scratch variants on the same netlist).
   Fixed by taking the sense gate from inp through a follower (The supply supervisor's
   threshold); the ``supervisor`` rows run at every corner and the ``low_supply`` row at the
-  crossings.
+  crossings. The threshold at ss_cold fell from 0.98 to 0.88 V (inp 0.6 V) with it, and
+  the peak after the dip to 0.7 V for 5 us there rose from 11.4 to 16.9 mV (fast, 200 pF,
+  dip bench in the CI runs of the two versions), within its 20 mV row.
 - With the new threshold one 1 ms start-up ramp in 40 stopped with a timestep too small
   where it crosses the threshold (ss_cold, low power, 200 pF, startup bench, extracted
   core). A shunt of 1e14 ohm from every node to vss in the startup deck lets it through,
