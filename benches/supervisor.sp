@@ -17,7 +17,7 @@ rsense load fb 0.2
 
 * 1e12 ohm from every node to vss, 1 pA at 1 V: the stacked pull-down and the charge-held armed
 * leave nodes that only leakage sets, and at ss_cold the sweep otherwise fell back to a transient
-* operating point in 13 of 30 mismatch samples (1e14 ohm) or in every run (none)
+* operating point in 13 of its 30 mismatch samples (1e14 ohm) or 21 of its 34 runs (none)
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale

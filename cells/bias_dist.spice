@@ -134,7 +134,8 @@ xke   ke    ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xsf   vdd   inp   sg  vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xsfk  sg    vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.45u/3u sense against a 0.3u/20u sink of 0.03 iref. 0.3u/3u, deeper in strong inversion,
-* raised the threshold about 20 mV more at 85 C than at -40 C (supervisor bench).
+* raised the threshold about 20 mV more at 85 C than at -40 C (supervisor sweeps of variants
+* with a 4u/8u follower).
 xsv   vok   sg    vdd vdd sg13_lv_pmos w=0.45u l=3u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xsk   vok   vbn   vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3u/0.5u inverters, which draw nothing once their inputs sit at a rail

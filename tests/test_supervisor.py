@@ -46,8 +46,8 @@ def test_band(tmp_path, wrdata, bench):
 
 
 def test_level_read_at_reference(tmp_path, wrdata, bench):
-    # The line drifts by 0.5 mV per 0.1 V above the knee. Read at 1.08 V it has moved 1 mV
-    # at 0.89 V; read at 1.32 V the drift alone has used part of the band.
+    # The line drifts by 0.5 mV per 0.1 V of supply as well. Read at 1.08 V it has moved 1 mV
+    # at 94.4/105 = 0.899 V; read at 1.32 V the drift alone moves it 1 mV at 1.12 V.
     supply, vok, ready, _ = sweep()
     error = -0.5 - 5.0 * (1.08 - supply) - 100.0 * np.clip(0.90 - supply, 0, None)
     path = wrdata(tmp_path / "supervisor.dat", NAMES, supply, vok, ready, error)
